@@ -19,11 +19,11 @@ RSIG    iin      vref   2meg
 CSIG    iin      vref   200f
 
 * blocks, the fan-out loaded by the core at code 16
-XBIAS   vdd 0 imaster nb ncas nba pba pcas                      cloq_bias
+XBIAS   vdd 0 imaster ncas nba pba pcas                         cloq_bias
 XABS    vdd 0 vref iin iabs_a sign nba pba ncas pcas            cloq_absval
 VMEAS   iabs_a   iabs_f 0
 XFAN    vdd 0 vref iabs_f sum1 sum2 sum3 sum4 sum5 sum6 sum7 nba pba ncas pcas cloq_fanout
-XCORE   vdd 0 vref nb ncas nba pba pcas t4 t3 t2 t1 t0 th
+XCORE   vdd 0 vref imaster ncas nba pba pcas t4 t3 t2 t1 t0 th
 +       sum1 sum2 sum3 sum4 sum5 sum6 sum7 a1 a2 a3 a4 a5 a6 a7  cloq_core
 VT4     t4       0      DC {vdd} PWL(0 0 2u {vdd})
 VT3     t3       0      0

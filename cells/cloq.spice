@@ -7,7 +7,7 @@
 .subckt cloq VDD VSS VREF IIN IMASTER TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 HALF SIGN CODE2 CODE1 CODE0
 
 * bias
-XBIAS  VDD VSS IMASTER nb ncas nba pba pcas                        cloq_bias
+XBIAS  VDD VSS IMASTER ncas nba pba pcas                           cloq_bias
 
 * absolute value and sign
 XABS   VDD VSS VREF IIN iabs SIGN nba pba ncas pcas                cloq_absval
@@ -25,7 +25,7 @@ XBT0   trim0_b TRIM0 VDD VSS sg13g2_buf_1
 XBH    half_b  HALF  VDD VSS sg13g2_buf_1
 
 * ladder and comparators
-XCORE  VDD VSS VREF nb ncas nba pba pcas
+XCORE  VDD VSS VREF IMASTER ncas nba pba pcas
 +      trim4_b trim3_b trim2_b trim1_b trim0_b half_b
 +      sum1 sum2 sum3 sum4 sum5 sum6 sum7
 +      above_n1 above_n2 above_n3 above_n4 above_n5 above_n6 above_n7 cloq_core
