@@ -28,9 +28,9 @@ proc logic {vdd} {
   set low  [expr {0.3 * $vdd}]
   set high [expr {0.7 * $vdd}]
   return [join [list \
-    "AIN   \[code2 lc4 lc3 lc2 lc1 lc0 load start rst_n\] \[d_code2 d_lc4 d_lc3 d_lc2 d_lc1 d_lc0 d_load d_start d_rst_n\] logic_in" \
+    "AIN   \[sign code2 lh lc4 lc3 lc2 lc1 lc0 load start rst_n\] \[d_sign d_code2 d_lh d_lc4 d_lc3 d_lc2 d_lc1 d_lc0 d_load d_start d_rst_n\] logic_in" \
     "ACLK  0 d_clk logic_clock" \
-    "ATRIM \[d_code2 d_lc4 d_lc3 d_lc2 d_lc1 d_lc0 d_load d_start d_rst_n d_clk\] \[d_done d_half d_trim4 d_trim3 d_trim2 d_trim1 d_trim0\] logic_trim" \
+    "ATRIM \[d_sign d_code2 d_lh d_lc4 d_lc3 d_lc2 d_lc1 d_lc0 d_load d_start d_rst_n d_clk\] \[d_done d_half d_trim4 d_trim3 d_trim2 d_trim1 d_trim0\] logic_trim" \
     "AOUT  \[d_done d_half d_trim4 d_trim3 d_trim2 d_trim1 d_trim0\] \[done half trim4 trim3 trim2 trim1 trim0\] logic_out" \
     ".model logic_in   adc_bridge in_low=$low in_high=$high" \
     ".model logic_clock d_osc cntl_array=\[-1 1\] freq_array=\[10e6 10e6\] duty_cycle=0.5 init_phase=0 rise_delay=1e-9 fall_delay=1e-9" \
@@ -46,9 +46,9 @@ proc step_pin {name level_before level_after time} {
   return "V$name $name 0 [fixture::pwl [list 0 $level_before $time $level_before $edge $level_after]]"
 }
 
-# macro, logic and logic pins; start and load are PWL texts, code sets
-# LOAD_CODE
-proc logic_bench {vdd source start load code} {
+# macro, logic and logic pins; start and load are PWL texts, code and half
+# set LOAD_CODE and LOAD_HALF
+proc logic_bench {vdd source start load code half} {
   set lines [list \
     [fixture::supplies $vdd] \
     [fixture::signed_source $source] \
@@ -57,6 +57,7 @@ proc logic_bench {vdd source start load code} {
     [step_pin rst_n 0 $vdd 4e-6] \
     "VSTART start 0 $start" \
     "VLOAD load 0 $load" \
+    "VLH lh 0 [expr {$half ? $vdd : 0}]" \
   ]
   foreach bit {4 3 2 1 0} {
     set level [expr {(($code >> $bit) & 1) ? $vdd : 0}]
@@ -65,37 +66,59 @@ proc logic_bench {vdd source start load code} {
   return $lines
 }
 
-# run A: search at 27 C and 1.2 V
-# Reset until 4 us, 3.0 uA in from 5 us, START at 8 us; 640 clock cycles of
-# search follow.
-proc search_run {} {
-  set vdd 1.2
-  set lines [logic_bench $vdd [fixture::pwl {0 0 5e-6 0 5.02e-6 3e-6}] \
-    [fixture::pwl [list 0 0 8.0e-6 0 8.001e-6 $vdd 8.2e-6 $vdd 8.201e-6 0]] 0 0]
-  lappend lines ".control" "tran 50n 75u 0 50n"
-  foreach node {done half trim4 trim3 trim2 trim1 trim0} {
-    lappend lines "meas tran ${node}_end find v($node) at=74.5u"
+# PWL of pulses on a logic pin, each 0.2 us wide with 1 ns edges
+proc pulses {vdd times} {
+  set points {0 0}
+  foreach time $times {
+    lappend points $time 0 [expr {$time + 1e-9}] $vdd [expr {$time + 0.2e-6}] $vdd [expr {$time + 0.201e-6}] 0
   }
-  lappend lines "echo \"search_done = \$&done_end\"" "echo \"search_half = \$&half_end\""
-  foreach bit {4 3 2 1 0} {
-    lappend lines "echo \"search_trim$bit = \$&trim${bit}_end\""
+  return [fixture::pwl $points]
+}
+
+# run A: both searches at 27 C and 1.2 V
+# Reset until 4 us; +3.0 uA from 5 us with START at 8 us, then -3.0 uA from
+# 74 us with START at 77 us. Each search takes 640 clock cycles (64 us).
+set search_end 143.5e-6
+proc search_run {} {
+  global search_end
+  set vdd 1.2
+  set source [fixture::pwl {0 0 5e-6 0 5.02e-6 3e-6 74e-6 3e-6 74.02e-6 -3e-6}]
+  set lines [logic_bench $vdd $source [pulses $vdd {8e-6 77e-6}] 0 0 0]
+  lappend lines ".control" "tran 50n [format %.6g [expr {$search_end + 0.5e-6}]] 0 50n"
+  foreach {label time} [list first 73.5e-6 end $search_end] {
+    foreach node {done half trim4 trim3 trim2 trim1 trim0} {
+      lappend lines "meas tran ${node}_$label find v($node) at=[format %.6g $time]"
+      lappend lines "echo \"search_${label}_$node = \$&${node}_$label\""
+    }
   }
   lappend lines ".endc"
 
   set log [spice::run search [spice::header 27 1.2] [join $lines \n] $::cosim_rollback]
-  set values [measure::read_values [join [lsearch -all -inline -not -regexp [split $log \n] [lindex $::cosim_rollback 0]] \n]]
-  measure::require $values {search_done search_half search_trim4 search_trim3 search_trim2 search_trim1 search_trim0}
-  if {![measure::bit [dict get $values search_done] $vdd]} {
-    error "DONE did not rise after the search"
+  set values [measure::read_values $log]
+  foreach label {first end} {
+    set names {}
+    foreach node {done half trim4 trim3 trim2 trim1 trim0} {
+      lappend names search_${label}_$node
+    }
+    measure::require $values $names
+    set state($label) [lmap name $names {measure::bit [dict get $values $name] $vdd}]
   }
-  if {![measure::bit [dict get $values search_half] $vdd]} {
-    error "HALF is clear after the search"
+
+  # After the first search DONE and HALF stay low; after the second the code
+  # and HALF are the combined ones.
+  if {[lrange $state(first) 0 1] ne {0 0}} {
+    error "DONE or HALF high after the first search: $state(first)"
   }
+  if {[lindex $state(end) 0] != 1} {
+    error "DONE did not rise after the second search"
+  }
+  set first_code 0
   set code 0
-  foreach bit {4 3 2 1 0} {
-    set code [expr {$code | ([measure::bit [dict get $values search_trim$bit] $vdd] << $bit)}]
+  foreach index {2 3 4 5 6} bit {4 3 2 1 0} {
+    set first_code [expr {$first_code | ([lindex $state(first) $index] << $bit)}]
+    set code [expr {$code | ([lindex $state(end) $index] << $bit)}]
   }
-  return $code
+  return [list $code [lindex $state(end) 1] $first_code]
 }
 
 # ramp of constant relative slope, positive then negative
@@ -128,14 +151,13 @@ proc ramp_current_ua {time start duration} {
 }
 
 # run B: at the corner, code applied through LOAD, then the ramp
-proc ramp_run {code} {
+proc ramp_run {code half} {
   set vdd [spice::corner_vdd]
   set start 12e-6
   lassign [ramp_points $start] points duration
   set stop [expr {$start + 2 * $duration + 12e-6}]
 
-  set lines [logic_bench $vdd [fixture::pwl $points] 0 \
-    [fixture::pwl [list 0 0 5.0e-6 0 5.001e-6 $vdd 5.2e-6 $vdd 5.201e-6 0]] $code]
+  set lines [logic_bench $vdd [fixture::pwl $points] 0 [pulses $vdd {5e-6}] $code $half]
   lappend lines ".control" "tran 100n [format %.6g $stop] 0 200n" \
     "wrdata ramp v(sign) v(code2) v(code1) v(code0) v(done) v(half) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)" ".endc"
   spice::run ramp [spice::header] [join $lines \n] $::cosim_rollback
@@ -159,7 +181,7 @@ proc ramp_run {code} {
       foreach column {13 15 17 19 21} {
         lappend held [measure::bit [lindex $row $column] $vdd]
       }
-      if {$held ne [concat 1 1 [lreverse [lmap bit {0 1 2 3 4} {expr {($code >> $bit) & 1}}]]]} {
+      if {$held ne [concat 1 $half [lreverse [lmap bit {0 1 2 3 4} {expr {($code >> $bit) & 1}}]]]} {
         error "trim logic does not hold the loaded code at [format %.2f [expr {$time * 1e6}]] us: $held"
       }
       set sign [expr {[lindex $row 1] > $half_vdd}]
@@ -175,8 +197,10 @@ proc ramp_run {code} {
   return [measure::ramp_errors $samples $::guard]
 }
 
-set code [search_run]
-lassign [ramp_run $code] errors checked
+lassign [search_run] code half first_code
+lassign [ramp_run $code $half] errors checked
+puts "first_search_code = $first_code"
 puts "trim_code = $code"
+puts "trim_half = $half"
 puts "checked_points = $checked"
 puts "code_errors = $errors"

@@ -7,14 +7,14 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 set build [file join $root build tests]
 file mkdir $build
 
-test trim-sequences {search, restart, load and reset} -body {
+test trim-sequences {both search orders, repeated sign, load, restart and reset} -body {
   exec iverilog -g2012 -s cloq_trim_tb -o $build/cloq_trim_tb.vvp \
     $root/rtl/cloq_trim.sv $root/tests/cases/cloq_trim_tb.sv
   set output [exec vvp -n $build/cloq_trim_tb.vvp]
-  if {![regexp {failures = (\d+)} $output -> failures]} {
-    error "no failure count in: $output"
+  if {![regexp {checks = (\d+)} $output -> checks] || ![regexp {failures = (\d+)} $output -> failures]} {
+    error "no check count in: $output"
   }
-  list $failures [regexp -all {FAIL} $output]
-} -result {0 0}
+  list [expr {$checks >= 100}] $failures [regexp -all {FAIL} $output]
+} -result {1 0 0}
 
 cleanupTests

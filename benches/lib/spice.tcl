@@ -90,7 +90,8 @@ proc spice::subckt_range {text name} {
 # Writes NAME.sp in the run folder with the header, the signoff netlist and the
 # top level, runs it on one thread and returns the log. A non-zero exit, an
 # error line or a failed measure stops the bench, except lines matching one of
-# the tolerated patterns, whose caller must check the outcome itself.
+# the tolerated patterns, whose caller must check the outcome itself. Those
+# lines are left out of the log returned.
 proc spice::run {name header body {tolerated {}}} {
   variable root
   set dir [env SIGNOFF_DIR]
@@ -113,17 +114,19 @@ proc spice::run {name header body {tolerated {}}} {
   if {$status} {
     error "ngspice failed on $name: $message"
   }
+  set kept {}
   foreach line [split $text \n] {
-    if {![regexp -nocase {^\s*(error\M|fatal|.*\mmeas.*\mfailed\M|.*aborted|.*timestep too small)} $line]} continue
     set known 0
     foreach pattern $tolerated {
       if {[regexp -nocase $pattern $line]} {
         set known 1
       }
     }
-    if {!$known} {
+    if {$known} continue
+    if {[regexp -nocase {^\s*(error\M|fatal|.*\mmeas.*\mfailed\M|.*aborted|.*timestep too small)} $line]} {
       error "ngspice on $name: [string trim $line]"
     }
+    lappend kept $line
   }
-  return $text
+  return [join $kept \n]
 }

@@ -3,31 +3,42 @@
 #------------------------------------------------------------------------------
 package require Tcl 8.6
 
-# The window around each expected trip point steps 0.4% within 6% of its
-# centre, so a trip there is good to 0.2%, and 2% out to 20%.
+# A trimmed window steps 0.5% within 3% of its centre, so a trip there is
+# good to 0.25%, and reaches out to 9.5% in three coarser steps, where a trip
+# is still printed, to 1.5%, but already fails the 4% limit.
 namespace eval sweep {
-  variable inner_span 0.06
-  variable inner_step 0.004
-  variable outer_span 0.2
-  variable outer_step 0.02
+  variable inner_span 0.03
+  variable inner_step 0.005
+  variable outer      {0.045 0.065 0.095}
 }
 
-# Relative steps of one window, from its low edge to its high edge.
-proc sweep::window_factors {} {
+# Relative steps of one window, from its low edge to its high edge. With no
+# arguments, the trimmed window above.
+proc sweep::window_factors {{span ""} {step ""} {outer_offsets ""}} {
   variable inner_span
   variable inner_step
-  variable outer_span
-  variable outer_step
+  variable outer
+  if {$span eq ""} {
+    set span $inner_span
+    set step $inner_step
+    set outer_offsets $outer
+  }
+  if {![string is double -strict $span] || ![string is double -strict $step] || $step <= 0 || $span < $step} {
+    error "bad window: span $span, step $step"
+  }
   set factors {}
-  for {set f [expr {1.0 - $outer_span}]} {$f < 1.0 - $inner_span - 1e-9} {set f [expr {$f + $outer_step}]} {
-    lappend factors $f
+  foreach offset [lsort -real -decreasing $outer_offsets] {
+    if {$offset <= $span} {
+      error "outer offset $offset inside the span $span"
+    }
+    lappend factors [expr {1.0 - $offset}]
   }
-  set count [expr {int(round(2 * $inner_span / $inner_step))}]
+  set count [expr {int(round(2 * $span / $step))}]
   for {set i 0} {$i <= $count} {incr i} {
-    lappend factors [expr {1.0 - $inner_span + $i * $inner_step}]
+    lappend factors [expr {1.0 - $span + $i * $step}]
   }
-  for {set f [expr {1.0 + $inner_span + $outer_step}]} {$f <= 1.0 + $outer_span + 1e-9} {set f [expr {$f + $outer_step}]} {
-    lappend factors $f
+  foreach offset [lsort -real $outer_offsets] {
+    lappend factors [expr {1.0 + $offset}]
   }
   return $factors
 }
@@ -37,11 +48,13 @@ proc sweep::window_factors {} {
 # one sign the sweep adds filling points no more than 4% apart, because a
 # large jump between DC points falls back to a slow operating point. Returns
 # the currents in A and each window's index range.
-proc sweep::window_currents {centres} {
+proc sweep::window_currents {centres {factors ""}} {
   if {[llength $centres] == 0} {
     error "no window centres"
   }
-  set factors [window_factors]
+  if {$factors eq ""} {
+    set factors [window_factors]
+  }
   set currents {}
   set ranges {}
   set last_ua 0.0
