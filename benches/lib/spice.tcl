@@ -5,6 +5,7 @@ package require Tcl 8.6
 
 namespace eval spice {
   variable root [pwd]
+  variable top  [file join [pwd] cells cloq.spice]
 }
 
 proc spice::env {name} {
@@ -87,13 +88,13 @@ proc spice::subckt_range {text name} {
 }
 
 # one ngspice run
-# Writes NAME.sp in the run folder with the header, the signoff netlist and the
-# top level, runs it on one thread and returns the log. A non-zero exit, an
-# error line or a failed measure stops the bench, except lines matching one of
-# the tolerated patterns, whose caller must check the outcome itself. Those
-# lines are left out of the log returned.
+# Writes NAME.sp in the run folder with the header, the signoff netlist and
+# the top level (spice::top), runs it on one thread and returns the log. A
+# non-zero exit, an error line or a failed measure stops the bench, except
+# lines matching one of the tolerated patterns, whose caller must check the
+# outcome itself. Those lines are left out of the log returned.
 proc spice::run {name header body {tolerated {}}} {
-  variable root
+  variable top
   set dir [env SIGNOFF_DIR]
   set pdk [env PDK_ROOT]/ihp-sg13g2/libs.tech/ngspice/osdi
   set init "set num_threads=1\nset ng_nomodcheck\nset norefvalue\n"
@@ -104,7 +105,7 @@ proc spice::run {name header body {tolerated {}}} {
 
   set netlist [env SIGNOFF_NETLIST]
   set kit [kit_cells [slurp $netlist] {sg13g2_buf_1 sg13g2_dfrbp_1}]
-  set deck "* cloq $name\n$header\n.include $netlist\n$kit\n.include $root/cells/cloq.spice\n$body\n.end\n"
+  set deck "* cloq $name\n$header\n.include $netlist\n$kit\n.include $top\n$body\n.end\n"
   set path [file join $dir $name.sp]
   spit $path $deck
 
