@@ -93,27 +93,108 @@ test pm-two-pole-low {a low margin is not reported as a high one} -body {
   set margin [measure::phase_margin $f $m $p]
   list [near $margin [exact_margin 1000.0 1e3 1e4] 0.5] [expr {$margin < 20}]
 } -result {1 1}
-test pm-below-unity {a loop below unity everywhere counts as 180} -body {
-  measure::phase_margin {1 10 100} {0.5 0.4 0.1} {0 -10 -45}
-} -result 180.0
 test pm-above-unity {a loop still above unity at the top fails} -body {
   measure::phase_margin {1 10 100} {50 20 2} {0 -90 -170}
 } -result -180.0
+test pm-below-unity {a loop below unity at the lowest frequency fails} -body {
+  list [measure::phase_margin {1 10 100} {0.5 0.4 0.1} {0 -10 -45}] \
+    [string match {gain*below unity} [measure::loop_fault {1 10 100} {0.5 0.4 0.1} {0 -10 -45}]]
+} -result {-180.0 1}
+
+# A break at the gate of a diode-connected device: the gain is tiny at low
+# frequency and peaks above unity where the phase passes 180.
+test pm-closed-elsewhere {a peak above unity from a low start fails} -body {
+  measure::phase_margin {1e3 1e4 1e5 3e5 1e6 1e7} {0.003 0.03 1.2 2.6 0.8 0.05} {85 80 10 -180 -220 -260}
+} -result -180.0
+
+# An inverted loop, -A / (1 + s/1k) with A = 100: -180 degrees at low
+# frequency, and a single pole that would read 84 degrees if its sense were
+# ignored.
+proc inverted {gain f1} {
+  set freqs {}; set mags {}; set phases {}
+  for {set k 0} {$k <= 400} {incr k} {
+    set f [expr {pow(10.0, $k / 40.0)}]
+    set a [expr {$f / $f1}]
+    lappend freqs $f
+    lappend mags [expr {$gain / sqrt(1 + $a * $a)}]
+    lappend phases [expr {180.0 - atan($a) * 180.0 / acos(-1)}]
+  }
+  return [list $freqs $mags $phases]
+}
+test pm-inverted {an inverted loop fails} -body {
+  lassign [inverted 100.0 1e3] f m p
+  list [measure::phase_margin $f $m $p] [string match {phase*} [measure::loop_fault $f $m $p]]
+} -result {-180.0 1}
+test pm-inverted-negative {the same loop written from -180 fails too} -body {
+  lassign [inverted 100.0 1e3] f m p
+  measure::phase_margin $f $m [lmap x $p {expr {$x - 360.0}}]
+} -result -180.0
+
+# An open-loop right-half-plane pole, A / (s/p - 1) with A = 2686 and
+# p = 10 Hz: the return ratio is -2686 at 1 Hz and its phase rises from
+# -180 towards -90 as the gain falls.
+proc right_half {gain p} {
+  set freqs {}; set mags {}; set phases {}
+  for {set k 0} {$k <= 400} {incr k} {
+    set f [expr {pow(10.0, $k / 40.0)}]
+    set a [expr {$f / $p}]
+    lappend freqs $f
+    lappend mags [expr {$gain / sqrt(1 + $a * $a)}]
+    lappend phases [expr {-180.0 + atan($a) * 180.0 / acos(-1)}]
+  }
+  return [list $freqs $mags $phases]
+}
+test pm-right-half-plane {a loop with a right-half-plane pole fails} -body {
+  lassign [right_half 2686.0 10.0] f m p
+  set phase_at_crossing [lindex $p [lsearch -bisect -decreasing -real $m 1.0]]
+  list [measure::phase_margin $f $m $p] [expr {$phase_at_crossing > -95}]
+} -result {-180.0 1}
+
+test pm-integrator {a pole below the sweep still reads its margin} -body {
+  lassign [two_pole 1e5 0.1 1e5] f m p
+  near [measure::phase_margin $f $m $p] [exact_margin 1e5 0.1 1e5] 0.5
+} -result 1
 test pm-lead {a crossing with the phase ahead reads its distance from 180} -body {
-  near [measure::phase_margin {1 10 100 1000} {0.5 2 0.9 0.1} {0 80 100 120}] 82.639 0.01
+  near [measure::phase_margin {1 10 100 1000} {4 2 0.9 0.1} {0 80 100 120}] 82.639 0.01
+} -result 1
+test pm-lag-past-180 {a lag past 180 at the crossing gives a negative margin} -body {
+  near [measure::phase_margin {1 10 100 1000} {10 2 0.5 0.1} {-10 -175 -205 -210}] -10.0 1e-6
+} -result 1
+test pm-wrapped {a phase written in (-180, 180] is unwrapped} -body {
+  near [measure::phase_margin {1 10 100 1000} {10 2 0.5 0.1} {-10 -175 155 150}] -10.0 1e-6
 } -result 1
 test pm-two-crossings-a {the worse of two crossings, worse one last} -body {
-  measure::phase_margin {1 10 100 1000 10000} {2 0.5 2 0.5 0.1} {-30 -30 -150 -150 -170}
+  measure::phase_margin {1 10 100 1e3 1e4 1e5} {3 2 0.5 2 0.5 0.1} {0 -30 -30 -150 -150 -170}
 } -result 30.0
 test pm-two-crossings-b {the worse of two crossings, worse one first} -body {
-  measure::phase_margin {1 10 100 1000 10000} {2 0.5 2 0.5 0.1} {-150 -150 -30 -30 -40}
+  measure::phase_margin {1 10 100 1e3 1e4 1e5} {3 2 0.5 2 0.5 0.1} {0 -150 -150 -30 -30 -40}
 } -result 30.0
-test pm-wrapped {a phase past -180 wraps back} -body {
-  near [measure::phase_margin {1 10 100} {10 2 0.5} {-170 -190 -200}] 15.0 5.0
-} -result 1
 test pm-garbled {unequal lists fail} -body {
   measure::phase_margin {1 10} {5 0.1 0.01} {0 -90}
 } -returnCodes error -match glob -result {phase_margin needs*}
+test pm-garbled-value {a non-number fails} -body {
+  measure::phase_margin {1 10 100} {5 nan 0.01} {0 -90 -120}
+} -returnCodes error -match glob -result {garbled loop point*}
+test pm-garbled-order {frequencies out of order fail} -body {
+  measure::phase_margin {1 100 10} {5 0.5 0.01} {0 -90 -120}
+} -returnCodes error -match glob -result {garbled loop point*}
+test pm-missing {no points fail} -body {
+  measure::phase_margin {} {} {}
+} -returnCodes error -match glob -result {phase_margin needs*}
+
+# worst margin
+test worst-margin-a {smallest margin, smallest last} -body {
+  measure::worst_margin {62.5 80.0 -180.0}
+} -result -180.0
+test worst-margin-b {smallest margin, smallest first} -body {
+  measure::worst_margin {44.9 80.0 62.5}
+} -result 44.9
+test worst-margin-empty {no margins fail} -body {
+  measure::worst_margin {}
+} -returnCodes error -result {no loop margins}
+test worst-margin-garbled {a non-number fails} -body {
+  measure::worst_margin {45 abc}
+} -returnCodes error -match glob -result {garbled margin*}
 
 # expected code and ramp errors
 test code-points {codes around each threshold} -body {

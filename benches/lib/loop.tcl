@@ -45,7 +45,7 @@ proc loop::control {path x y file} {
 }
 
 # phase margin from a wrdata file of the above
-proc loop::margin {path} {
+proc loop::read {path} {
   set freqs {}
   set mags {}
   set phases {}
@@ -58,5 +58,56 @@ proc loop::margin {path} {
     lappend mags $m
     lappend phases $p
   }
-  return [measure::phase_margin $freqs $mags $phases]
+  return [list $freqs $mags $phases]
+}
+
+proc loop::margin {path} {
+  return [measure::phase_margin {*}[loop::read $path]]
+}
+
+proc loop::fault {path} {
+  return [measure::loop_fault {*}[loop::read $path]]
+}
+
+# break in a netlist
+# The listed terminals (instance, terminal counted d g s b from 1) of one
+# subcircuit leave node and meet at a new node, NODE_NAME_probe, with the
+# probe between the two. side says which half the moved terminals form:
+# "load" for a gate opened from its driver, "drive" for the outputs of an
+# amplifier split from every load on their node. Returns the edited netlist
+# and the local names of the driver and load nodes.
+proc loop::break_netlist {text cell node name side terminals} {
+  if {$side ni {load drive}} {
+    error "break side must be load or drive, not $side"
+  }
+  if {[llength $terminals] == 0 || [llength $terminals] % 2} {
+    error "break terminals must be instance and terminal pairs"
+  }
+  set moved ${node}_${name}_probe
+  lassign [spice::subckt_range $text $cell] first last
+  set lines [split [string range $text $first $last] \n]
+  foreach {instance terminal} $terminals {
+    set found 0
+    for {set i 0} {$i < [llength $lines]} {incr i} {
+      set fields [regexp -all -inline {\S+} [lindex $lines $i]]
+      if {![string equal -nocase [lindex $fields 0] $instance]} continue
+      if {![string equal -nocase [lindex $fields $terminal] $node]} {
+        error "$cell $instance terminal $terminal is [lindex $fields $terminal], not $node"
+      }
+      lset fields $terminal $moved
+      lset lines $i [join $fields]
+      incr found
+    }
+    if {$found != 1} {
+      error "instance $instance found $found times in $cell"
+    }
+  }
+  if {$side eq "load"} {
+    set pair [list $node $moved]
+  } else {
+    set pair [list $moved $node]
+  }
+  set probe [string map [list VPROBE VPROBE_$name IPROBE IPROBE_$name] [loop::probe {*}$pair]]
+  set lines [linsert $lines end-1 $probe]
+  return [list [string replace $text $first $last [join $lines \n]] {*}$pair]
 }

@@ -128,37 +128,118 @@ proc measure::sar_search {probe} {
 
 # phase margin
 # Loop gain as frequency, magnitude (linear) and phase (degrees), taken so
-# that negative feedback reads 0 degrees at low frequency. The margin at a
-# unity crossing is 180 less the distance of the phase from 0, and the figure
-# is the smallest over every crossing. A loop whose gain never reaches unity
-# counts as 180 degrees; one still at or above unity at the highest frequency
-# has no margin to report, so the failing value -180 is returned.
-proc measure::phase_margin {freqs mags phases} {
+# that negative feedback reads 0 degrees at low frequency. The phase is
+# unwrapped from the lowest frequency, and the margin at a unity crossing is
+# 180 less the distance of the phase from 0, which is 180 plus the phase for
+# a lagging loop. The figure is the first crossing's, or the smallest where
+# the gain comes back to unity.
+#
+# A loop that cannot be judged returns the failing value -180 instead, and
+# measure::loop_fault names the reason: its phase at the lowest frequency is
+# more than 90 degrees from 0 (an inverted sense, or an open-loop
+# right-half-plane pole whose phase rises from -180), its gain there is below
+# unity (a break that leaves the loop closed elsewhere), or its gain is still
+# at or above unity at the highest frequency.
+namespace eval measure {
+  variable failed_margin -180.0
+}
+
+proc measure::unwrap {phases} {
+  set first [lindex $phases 0]
+  set offset [expr {-360.0 * round($first / 360.0)}]
+  set result {}
+  set previous {}
+  foreach phase $phases {
+    set phase [expr {$phase + $offset}]
+    if {$previous ne ""} {
+      while {$phase - $previous > 180.0} {
+        set phase [expr {$phase - 360.0}]
+        set offset [expr {$offset - 360.0}]
+      }
+      while {$phase - $previous < -180.0} {
+        set phase [expr {$phase + 360.0}]
+        set offset [expr {$offset + 360.0}]
+      }
+    }
+    lappend result $phase
+    set previous $phase
+  }
+  return $result
+}
+
+proc measure::loop_fault {freqs mags phases} {
   set n [llength $freqs]
   if {$n < 2 || [llength $mags] != $n || [llength $phases] != $n} {
     error "phase_margin needs three equal lists of at least two points"
   }
-  if {[lindex $mags end] >= 1.0} {
-    return -180.0
+  set previous 0.0
+  foreach f $freqs m $mags p $phases {
+    foreach value [list $f $m $p] {
+      if {![string is double -strict $value] || [string match -nocase *nan* $value] || [string match -nocase *inf* $value]} {
+        error "garbled loop point: $f $m $p"
+      }
+    }
+    if {$f <= $previous || $m < 0.0} {
+      error "garbled loop point: $f $m $p"
+    }
+    set previous $f
   }
-  set margin 180.0
-  for {set i 1} {$i < $n} {incr i} {
+  set low_phase [lindex [unwrap $phases] 0]
+  if {abs($low_phase) > 90.0} {
+    return [format "phase %.1f degrees at %g Hz, not a negative-feedback loop" $low_phase [lindex $freqs 0]]
+  }
+  if {[lindex $mags 0] < 1.0} {
+    return [format "gain %.3g at %g Hz, below unity" [lindex $mags 0] [lindex $freqs 0]]
+  }
+  if {[lindex $mags end] >= 1.0} {
+    return [format "gain %.3g at %g Hz, not below unity" [lindex $mags end] [lindex $freqs end]]
+  }
+  return ""
+}
+
+proc measure::phase_margin {freqs mags phases} {
+  variable failed_margin
+  if {[loop_fault $freqs $mags $phases] ne ""} {
+    return $failed_margin
+  }
+  set phases [unwrap $phases]
+  set margin {}
+  for {set i 1} {$i < [llength $freqs]} {incr i} {
     set m0 [lindex $mags [expr {$i - 1}]]
     set m1 [lindex $mags $i]
     if {($m0 >= 1.0) == ($m1 >= 1.0)} continue
     set p0 [lindex $phases [expr {$i - 1}]]
     set p1 [lindex $phases $i]
-    set step [expr {$p1 - $p0}]
-    while {$step > 180.0} {set step [expr {$step - 360.0}]}
-    while {$step < -180.0} {set step [expr {$step + 360.0}]}
-    set fraction [expr {log($m0) / (log($m0) - log($m1))}]
-    set phase [expr {$p0 + $fraction * $step}]
-    set phase [expr {fmod($phase, 360.0)}]
-    if {$phase > 180.0} {set phase [expr {$phase - 360.0}]}
-    if {$phase <= -180.0} {set phase [expr {$phase + 360.0}]}
-    set margin [expr {min($margin, 180.0 - abs($phase))}]
+    if {$m0 <= 0.0 || $m1 <= 0.0} {
+      set fraction 0.5
+    } else {
+      set fraction [expr {log($m0) / (log($m0) - log($m1))}]
+    }
+    set phase [expr {$p0 + $fraction * ($p1 - $p0)}]
+    set here [expr {180.0 - abs($phase)}]
+    if {$margin eq "" || $here < $margin} {
+      set margin $here
+    }
   }
   return $margin
+}
+
+# worst margin
+# Smallest of a list of margins; an empty list has no figure.
+proc measure::worst_margin {margins} {
+  if {[llength $margins] == 0} {
+    error "no loop margins"
+  }
+  set worst {}
+  foreach margin $margins {
+    if {![string is double -strict $margin]} {
+      error "garbled margin: $margin"
+    }
+    if {$worst eq "" || $margin < $worst} {
+      set worst $margin
+    }
+  }
+  return $worst
 }
 
 # expected output
