@@ -42,7 +42,6 @@ proc simulated_margin {name gm ro co r1 c1} {
   global root
   set dir [file join $root build tests loop]
   file mkdir $dir
-  set ::env(SIGNOFF_DIR) $dir
   set lines [list \
     "* rc loop $name" \
     "G1 x 0 n 0 $gm" \
@@ -61,6 +60,36 @@ proc simulated_margin {name gm ro co r1 c1} {
   return [loop::margin $dir/$name.txt]
 }
 
+# The same loop as a subcircuit, opened by loop::break_netlist: either at
+# the transconductor's input, or with its output split from the load. Each
+# side keeps an impedance of its own, because an ideal source or an open
+# node alone on one side of the probe leaves a run without a solution.
+proc rc_cell {gm ro co r1 c1} {
+  return [join [list \
+    ".subckt rcloop" \
+    "G1 x 0 n 0 $gm" \
+    "RO x 0 $ro" \
+    "CO x 0 $co" \
+    "R1 x n $r1" \
+    "C1 n 0 $c1" \
+    "CG n 0 1f" \
+    ".ends rcloop" \
+  ] \n]
+}
+
+proc broken_margin {name side terminals node gm ro co r1 c1} {
+  global root
+  set dir [file join $root build tests loop]
+  file mkdir $dir
+  lassign [loop::break_netlist [rc_cell $gm $ro $co $r1 $c1] rcloop $node $name $side $terminals] cell driver load
+  set control [loop::control x1. x1.$driver x1.$load $dir/$name.txt]
+  set lines [list "* rc loop $name" $cell "X1 rcloop" ".control" \
+    [string map [list vprobe vprobe_$name iprobe iprobe_$name] $control] ".endc" ".end"]
+  spice::spit $dir/$name.sp [join $lines \n]
+  exec sh -c "cd '$dir' && ngspice -b $name.sp > $name.log 2>&1"
+  return [loop::margin $dir/$name.txt]
+}
+
 test loop-rc-a {margin of a well damped RC loop} -body {
   set expected [analytic_margin 1e-3 100e3 10e-12 10e3 100e-12]
   set measured [simulated_margin a 1e-3 100e3 10e-12 10e3 100e-12]
@@ -73,8 +102,38 @@ test loop-rc-b {a poorly damped loop reads low} -body {
   list [expr {abs($measured - $expected) < 1.0}] [expr {$expected < 30}]
 } -result {1 1}
 
+test loop-inverted {the same loop with its sense inverted fails} -body {
+  simulated_margin inverted -1e-3 100e3 10e-12 10e3 100e-12
+} -result -180.0
+
+test loop-break-gate {a break at the transconductor's input} -body {
+  set expected [analytic_margin 1e-3 100e3 10e-12 10e3 100e-12]
+  set measured [broken_margin gate load {G1 3 CG 1} n 1e-3 100e3 10e-12 10e3 100e-12]
+  expr {abs($measured - $expected) < 1.0}
+} -result 1
+
+test loop-break-drive {a split at the transconductor's output} -body {
+  set expected [analytic_margin 1e-2 1e6 10e-12 100e3 100e-12]
+  set measured [broken_margin drive drive {G1 1 RO 1} x 1e-2 1e6 10e-12 100e3 100e-12]
+  expr {abs($measured - $expected) < 1.0}
+} -result 1
+
+test loop-break-wrong-node {a terminal on another node fails} -body {
+  loop::break_netlist [rc_cell 1e-3 1e5 1e-11 1e4 1e-10] rcloop x bad load {G1 3}
+} -returnCodes error -match glob -result {rcloop G1 terminal 3 is n, not x}
+
+test loop-break-missing {an instance that is not there fails} -body {
+  loop::break_netlist [rc_cell 1e-3 1e5 1e-11 1e4 1e-10] rcloop x bad drive {G1 1 G9 1}
+} -returnCodes error -match glob -result {instance G9 found 0 times*}
+
 test loop-missing {a missing loop file fails} -body {
   loop::margin /nonexistent/loop.txt
 } -returnCodes error -match glob -result {missing table*}
+
+test loop-garbled {a garbled loop file fails} -body {
+  set path [file join $root build tests loop garbled.txt]
+  spice::spit $path "1 20 1 -0.5\n10 2 10 x\n"
+  loop::margin $path
+} -returnCodes error -match glob -result {garbled row*}
 
 cleanupTests
