@@ -13,8 +13,8 @@ set idle   10e-6
 set hold   4e-6
 set period [expr {$idle + $hold}]
 
-set vdd  [spice::corner_vdd]
-set code [trim::search]
+set vdd [spice::corner_vdd]
+lassign [trim::search] code half code_pos code_neg
 
 set points {0 0}
 set steps {}
@@ -31,18 +31,29 @@ foreach sign {1 -1} {
   }
 }
 
+# saved vectors
+# Only the columns read below are kept, which saves memory and time on a
+# run of some twenty thousand points.
+set columns {}
+foreach k {1 2 3 4 5 6 7} {
+  lappend columns v(xdut.above_n$k)
+}
+lappend columns v(code2) v(code1) v(code0) v(xdut.xcore.xl.g)
+
 set lines [list \
   [fixture::supplies $vdd] \
   [fixture::signed_source [fixture::pwl $points]] \
-  [fixture::trim_pins $code 1 $vdd] \
+  [fixture::trim_pins $code $half $vdd] \
   [fixture::macro] \
+  ".save $columns" \
   ".control" \
   "tran 20n [format %.6g [expr {$time + 1e-6}]] 0 100n" \
-  "wrdata steps v(xdut.above_n1) v(xdut.above_n2) v(xdut.above_n3) v(xdut.above_n4) v(xdut.above_n5) v(xdut.above_n6) v(xdut.above_n7) v(code2) v(code1) v(code0)" \
+  "wrdata steps $columns" \
   ".endc" \
 ]
 spice::run steps [spice::header] [join $lines \n]
 set rows [measure::read_table [file join [spice::env SIGNOFF_DIR] steps]]
+set width [expr {2 * [llength $columns]}]
 
 # A step that has not decided by the end of its hold is printed at the hold
 # time, which already fails the limit, and counted as undecided.
@@ -52,18 +63,25 @@ set wrong_codes 0
 set undecided 0
 foreach step $steps {
   lassign $step k edge sign
+  set name [expr {$sign > 0 ? "pos" : "neg"}]$k
   set times {}
   set levels {}
+  set gate {}
   set read_row {}
+  set idle_row {}
   foreach row $rows {
-    if {[llength $row] != 20} {
+    if {[llength $row] != $width} {
       error "steps row of [llength $row] fields"
     }
     set t [lindex $row 0]
-    if {$t < $edge} continue
+    if {$t < $edge} {
+      set idle_row $row
+      continue
+    }
     if {$t > $edge + $hold} break
     lappend times $t
     lappend levels [lindex $row [expr {2 * $k - 1}]]
+    lappend gate [lindex $row 21]
     if {$t <= $edge + 2e-6} {
       set read_row $row
     }
@@ -74,7 +92,7 @@ foreach step $steps {
   } else {
     set delay [expr {($crossing - $edge) * 1e6}]
   }
-  puts [format "time_%s%d_us = %.4f" [expr {$sign > 0 ? "pos" : "neg"}] $k $delay]
+  puts [format "time_%s_us = %.4f" $name $delay]
   set worst [expr {max($worst, $delay)}]
 
   set read 0
@@ -86,8 +104,18 @@ foreach step $steps {
   if {$read != $k} {
     incr wrong_codes
   }
+
+  # ladder gate line on the largest steps
+  if {$k == 7} {
+    lassign [measure::kick $times $gate [lindex $idle_row 21] 1e-3] peak settle
+    puts [format "ladder_gate_kick_%s_mv = %.2f" $name [expr {$peak * 1e3}]]
+    puts [format "ladder_gate_settle_%s_us = %.4f" $name [expr {($settle - $edge) * 1e6}]]
+  }
 }
 puts "trim_code = $code"
+puts "trim_half = $half"
+puts "trim_code_pos = $code_pos"
+puts "trim_code_neg = $code_neg"
 puts "undecided_steps = $undecided"
 puts "wrong_codes_at_2us = $wrong_codes"
 puts [format "time_max_us = %.4f" $worst]

@@ -48,10 +48,10 @@ set dir [spice::env SIGNOFF_DIR]
 set probes [probed_netlist [file join $dir probed.spice]]
 set ::env(SIGNOFF_NETLIST) [file join $dir probed.spice]
 
-# one input point
+# operating points
 # Every AC analysis solves its own operating point, which takes gmin stepping
-# from a cold start. Each point therefore runs twice: once for its operating
-# point, whose node voltages become the .nodeset of the run that holds the
+# from a cold start. One run therefore solves every input point in turn and
+# writes its node voltages, which become the .nodeset of that point's run of
 # AC analyses.
 proc point_deck {vdd point nodeset control} {
   return [join [list \
@@ -66,10 +66,15 @@ proc point_deck {vdd point nodeset control} {
   ] \n]
 }
 
+set control {}
+foreach point $points_ua {
+  lappend control "alter isig dc = ${point}u" "op" "wrnodev nodes_[string map {- m . p} $point]"
+}
+spice::run operating_points [spice::header] [point_deck $vdd 0 "" [join $control \n]]
+
 set files {}
 foreach point $points_ua {
   set tag [string map {- m . p} $point]
-  spice::run op_$tag [spice::header] [point_deck $vdd $point "" "op\nwrnodev nodes_$tag"]
   set nodeset [string map {.ic .nodeset} [spice::slurp [file join $dir nodes_$tag]]]
 
   set lines {}

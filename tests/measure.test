@@ -196,6 +196,27 @@ test worst-margin-garbled {a non-number fails} -body {
   measure::worst_margin {45 abc}
 } -returnCodes error -match glob -result {garbled margin*}
 
+# kick on a held line: 40 mV down at 0.1 us, back within 1 mV by 0.6 us
+set kick_times {0 0.1 0.2 0.3 0.4 0.5 0.6 0.7 0.8}
+set kick_levels {0.680 0.640 0.660 0.670 0.676 0.6785 0.6795 0.6800 0.6800}
+test kick-known {peak and settling time} -body {
+  lassign [measure::kick $kick_times $kick_levels 0.680 1e-3] peak settle
+  list [near $peak 0.040 1e-9] [near $settle 0.5 1e-9]
+} -result {1 1}
+test kick-upward {a rise counts like a fall} -body {
+  lassign [measure::kick $kick_times [lmap v $kick_levels {expr {1.36 - $v}}] 0.680 1e-3] peak settle
+  list [near $peak 0.040 1e-9] [near $settle 0.5 1e-9]
+} -result {1 1}
+test kick-unsettled {a line still outside at the end returns the last time} -body {
+  lindex [measure::kick {0 1 2} {0.68 0.60 0.62} 0.680 1e-3] 1
+} -result 2
+test kick-garbled {unequal lists fail} -body {
+  measure::kick {0 1 2} {0.68 0.60} 0.680 1e-3
+} -returnCodes error -match glob -result {kick needs two*}
+test kick-missing-reference {a missing reference fails} -body {
+  measure::kick {0 1 2} {0.68 0.60 0.62} {} 1e-3
+} -returnCodes error -match glob -result {kick needs a reference*}
+
 # expected code and ramp errors
 test code-points {codes around each threshold} -body {
   lmap current {0.0 0.4 0.6 -1.2 2.0 3.3 -5 7 10 -12} {measure::expected_code $current}

@@ -242,6 +242,31 @@ proc measure::worst_margin {margins} {
   return $worst
 }
 
+# kick on a held line
+# Largest deviation of ys from reference, and the time after which ys stays
+# within tolerance of it. A line still outside at the last sample returns
+# that sample's time.
+proc measure::kick {xs ys reference tolerance} {
+  if {[llength $xs] != [llength $ys] || [llength $xs] < 2} {
+    error "kick needs two equal lists of at least two points"
+  }
+  if {![string is double -strict $reference] || ![string is double -strict $tolerance] || $tolerance <= 0} {
+    error "kick needs a reference and a positive tolerance"
+  }
+  set peak 0.0
+  set settle [lindex $xs 0]
+  foreach x $xs y $ys {
+    set deviation [expr {abs($y - $reference)}]
+    if {$deviation > $peak} {
+      set peak $deviation
+    }
+    if {$deviation > $tolerance} {
+      set settle $x
+    }
+  }
+  return [list $peak $settle]
+}
+
 # expected output
 # Number of thresholds below the magnitude, and the sign.
 proc measure::expected_code {current_ua} {
