@@ -12,24 +12,24 @@
 *==============================================================================
 
 * bottom devices, two series halves each
-* Each W/L = 1 device of 324 um2 is split into two 9 um halves to stay inside
+* Each W/L = 1 device of 400 um2 is split into two 10 um halves to stay inside
 * the model's fitted length. Every half is its own instance.
-XM0A  foot0  gate  mid0  VSS  sg13_lv_nmos w=18u l=9u  ng=8  ad=3.44p as=3.44p pd=23.3u  ps=23.3u    $ input; 324 um2 per output for matching, W/L 1 for headroom at 9 uA
-XM0B  mid0   gate  VSS   VSS  sg13_lv_nmos w=18u l=9u  ng=8  ad=3.44p as=3.44p pd=23.3u  ps=23.3u
-XM1A  foot1  gate  mid1  VSS  sg13_lv_nmos w=18u l=9u  ng=8  ad=3.44p as=3.44p pd=23.3u  ps=23.3u
-XM1B  mid1   gate  VSS   VSS  sg13_lv_nmos w=18u l=9u  ng=8  ad=3.44p as=3.44p pd=23.3u  ps=23.3u
-XM2A  foot2  gate  mid2  VSS  sg13_lv_nmos w=18u l=9u  ng=8  ad=3.44p as=3.44p pd=23.3u  ps=23.3u
-XM2B  mid2   gate  VSS   VSS  sg13_lv_nmos w=18u l=9u  ng=8  ad=3.44p as=3.44p pd=23.3u  ps=23.3u
-XM3A  foot3  gate  mid3  VSS  sg13_lv_nmos w=18u l=9u  ng=8  ad=3.44p as=3.44p pd=23.3u  ps=23.3u
-XM3B  mid3   gate  VSS   VSS  sg13_lv_nmos w=18u l=9u  ng=8  ad=3.44p as=3.44p pd=23.3u  ps=23.3u
-XM4A  foot4  gate  mid4  VSS  sg13_lv_nmos w=18u l=9u  ng=8  ad=3.44p as=3.44p pd=23.3u  ps=23.3u
-XM4B  mid4   gate  VSS   VSS  sg13_lv_nmos w=18u l=9u  ng=8  ad=3.44p as=3.44p pd=23.3u  ps=23.3u
-XM5A  foot5  gate  mid5  VSS  sg13_lv_nmos w=18u l=9u  ng=8  ad=3.44p as=3.44p pd=23.3u  ps=23.3u
-XM5B  mid5   gate  VSS   VSS  sg13_lv_nmos w=18u l=9u  ng=8  ad=3.44p as=3.44p pd=23.3u  ps=23.3u
-XM6A  foot6  gate  mid6  VSS  sg13_lv_nmos w=18u l=9u  ng=8  ad=3.44p as=3.44p pd=23.3u  ps=23.3u
-XM6B  mid6   gate  VSS   VSS  sg13_lv_nmos w=18u l=9u  ng=8  ad=3.44p as=3.44p pd=23.3u  ps=23.3u
-XM7A  foot7  gate  mid7  VSS  sg13_lv_nmos w=18u l=9u  ng=8  ad=3.44p as=3.44p pd=23.3u  ps=23.3u
-XM7B  mid7   gate  VSS   VSS  sg13_lv_nmos w=18u l=9u  ng=8  ad=3.44p as=3.44p pd=23.3u  ps=23.3u
+XM0A  foot0  gate  mid0  VSS  sg13_lv_nmos w=20u l=10u ng=8  ad=3.83p as=3.83p pd=25.6u  ps=25.6u    $ input; 400 um2 per output for matching, W/L 1 for headroom at 9 uA
+XM0B  mid0   gate  VSS   VSS  sg13_lv_nmos w=20u l=10u ng=8  ad=3.83p as=3.83p pd=25.6u  ps=25.6u
+XM1A  foot1  gate  mid1  VSS  sg13_lv_nmos w=20u l=10u ng=8  ad=3.83p as=3.83p pd=25.6u  ps=25.6u
+XM1B  mid1   gate  VSS   VSS  sg13_lv_nmos w=20u l=10u ng=8  ad=3.83p as=3.83p pd=25.6u  ps=25.6u
+XM2A  foot2  gate  mid2  VSS  sg13_lv_nmos w=20u l=10u ng=8  ad=3.83p as=3.83p pd=25.6u  ps=25.6u
+XM2B  mid2   gate  VSS   VSS  sg13_lv_nmos w=20u l=10u ng=8  ad=3.83p as=3.83p pd=25.6u  ps=25.6u
+XM3A  foot3  gate  mid3  VSS  sg13_lv_nmos w=20u l=10u ng=8  ad=3.83p as=3.83p pd=25.6u  ps=25.6u
+XM3B  mid3   gate  VSS   VSS  sg13_lv_nmos w=20u l=10u ng=8  ad=3.83p as=3.83p pd=25.6u  ps=25.6u
+XM4A  foot4  gate  mid4  VSS  sg13_lv_nmos w=20u l=10u ng=8  ad=3.83p as=3.83p pd=25.6u  ps=25.6u
+XM4B  mid4   gate  VSS   VSS  sg13_lv_nmos w=20u l=10u ng=8  ad=3.83p as=3.83p pd=25.6u  ps=25.6u
+XM5A  foot5  gate  mid5  VSS  sg13_lv_nmos w=20u l=10u ng=8  ad=3.83p as=3.83p pd=25.6u  ps=25.6u
+XM5B  mid5   gate  VSS   VSS  sg13_lv_nmos w=20u l=10u ng=8  ad=3.83p as=3.83p pd=25.6u  ps=25.6u
+XM6A  foot6  gate  mid6  VSS  sg13_lv_nmos w=20u l=10u ng=8  ad=3.83p as=3.83p pd=25.6u  ps=25.6u
+XM6B  mid6   gate  VSS   VSS  sg13_lv_nmos w=20u l=10u ng=8  ad=3.83p as=3.83p pd=25.6u  ps=25.6u
+XM7A  foot7  gate  mid7  VSS  sg13_lv_nmos w=20u l=10u ng=8  ad=3.83p as=3.83p pd=25.6u  ps=25.6u
+XM7B  mid7   gate  VSS   VSS  sg13_lv_nmos w=20u l=10u ng=8  ad=3.83p as=3.83p pd=25.6u  ps=25.6u
 
 * low-voltage cascodes
 XC0   IABS   NCAS  foot0 VSS  sg13_lv_nmos w=12u l=0.5u ng=1 ad=4.08p as=4.08p pd=24.7u  ps=24.7u    $ W/L 24 keeps every foot near 0.22 V at 9 uA; short, for a small gate on foot0 and drain on the summing node
@@ -47,14 +47,14 @@ XC7   OUT7   NCAS  foot7 VSS  sg13_lv_nmos w=12u l=0.5u ng=1 ad=4.08p as=4.08p p
 
 * follower from IABS to the gate line
 XN1   VDD    IABS  gate  VSS  sg13_lv_nmos w=400u l=0.5u ng=40 ad=69.7p as=69.7p pd=423.9u ps=423.9u $ deep weak inversion for a low VGS, so IABS stays below 0.9 V at 12 uA and 1.08 V
-XN2   gate   NBA   VSS   VSS  sg13_lv_nmos w=120u l=1u ng=12 ad=22.1p as=22.1p pd=134.4u ps=134.4u $ fixed follower bias, about 60 uA, so the gate line pole sits far above the loop crossover
+XN2   gate   NBA   VSS   VSS  sg13_lv_nmos w=28u  l=1u ng=4  ad=5.95p as=5.95p pd=36.7u  ps=36.7u   $ fixed follower bias, about 30 uA
 
 * The follower bias grows with the input through this unmatched copy, because
 * the gate line pole has to stay above the loop crossover at 12 uA.
-XMA   gate   gate  VSS   VSS  sg13_lv_nmos w=54u  l=9u ng=6  ad=10.7p as=10.7p pd=65.4u  ps=65.4u   $ about 6 x IABS
+XMA   gate   gate  VSS   VSS  sg13_lv_nmos w=40u  l=10u ng=1 ad=13.6p as=13.6p pd=80.7u  ps=80.7u   $ about 7 x IABS, wide fingers carry more than the mirror's
 
 * loop compensation on IABS
-XCX   VSS    IABS  VSS   VSS  sg13_lv_nmos w=16u  l=5u ng=1  ad=5.44p as=5.44p pd=32.7u  ps=32.7u   $ MOS capacitor, about 0.8 pF above 0.4 V; IABS swings 0.2 V into it on a small step
+XCX   VSS    IABS  VSS   VSS  sg13_lv_nmos w=24u  l=5u ng=1  ad=8.16p as=8.16p pd=48.7u  ps=48.7u   $ MOS capacitor, about 1.2 pF above 0.4 V; IABS swings 0.2 V into it on a small step
 
 * wire estimates
 Cgate gate   VSS   0.2p
