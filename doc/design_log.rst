@@ -193,3 +193,144 @@ Cause
 
 Fix
   Open; both rows stand in the pending list.
+
+11. Margins printed for loops that could not be judged
+======================================================
+
+What failed
+  The stability bench printed 83 degrees for the conveyor at -0.5 uA,
+  whose return ratio is -2686 at 1 Hz, and 85 degrees for the ladder
+  buffer, whose measured gain was 0.003 at low frequency and 2.6 near
+  300 kHz (stability bench, typical, schematic).
+
+Cause
+  The margin was taken as 180 degrees less the phase's distance from 0 at
+  any unity crossing, and a gain that never reached unity counted as 180
+  degrees. Neither rule can tell an inverted loop, an open-loop
+  right-half-plane pole or a bad break from a sound loop.
+
+Fix
+  ``measure::phase_margin`` returns -180 degrees, a failing value, for a
+  loop whose phase at 1 Hz is more than 90 degrees from 0, whose gain there
+  is below unity, or whose gain is still at or above unity at 10 GHz, and
+  the bench names the reason. With the first-cut conveyor the bench now
+  prints -180 degrees for the conveyor at -0.5, +12 and -12 uA (stability
+  bench, typical, schematic).
+
+12. Ladder buffer opened at a diode-connected gate
+==================================================
+
+What failed
+  The ladder buffer's loop was opened at the gate of XAM, which is also
+  its drain. The figure was the 0.003 gain of item 11.
+
+Cause
+  G closes two loops through the buffer, one through XAM's own gate and
+  one through the reference units and X. A break at XAM's gate leaves the
+  second loop closed, which holds G at low frequency.
+
+Fix
+  The bench splits G at the buffer's output instead: the drains of XAM
+  (terminal 1) and XAO (terminal 1) form the driver side, and every gate on
+  G the load side. The loop gain is then 1.7e4 at 1 Hz and the margin 85.6
+  degrees at zero input and 80.7 degrees at plus and minus 12 uA (stability
+  bench, typical, schematic).
+
+13. Fold loop phase rising at +12 uA
+====================================
+
+What failed
+  At +12 uA the fold loop's phase rises from 0 at 1 Hz to about +250
+  degrees where the gain falls through unity near 11 MHz, and the bench
+  prints -70.2 degrees (stability bench, typical, schematic).
+
+Cause
+  Not found. A phase that rises while the gain falls is the mark of an
+  open-loop right-half-plane pole or of a second path around the break at
+  XF0's gate.
+
+Fix
+  Open. The figure stands in the loop_phase_margin row.
+
+14. Fan-out too slow from idle
+==============================
+
+What failed
+  The steps to plus and minus 0.55 uA decided in 2.14 and 2.17 us (decision
+  bench, typical, schematic).
+
+Cause
+  At idle the fan-out's gate line sits near 80 mV and its 10 uA follower is
+  starved, so IABS rests near 0.29 V against 0.46 V at 0.55 uA. The step
+  current alone lifted IABS into the 2 pF compensation capacitor, and IABS
+  reached its final level only 1.3 us after the edge. The summing node then
+  needed another 0.8 us at 50 nA of overdrive.
+
+Fix
+  The follower is a 400 um / 0.5 um device in weak inversion, biased at
+  about 30 uA and growing by about seven times IABS, so the gate-line pole
+  sits well above the loop crossover and 1.2 pF on IABS is enough. The
+  output cascodes are 12 um / 0.5 um, which takes gate off each foot and
+  drain off each summing node. The steps to 0.55 uA now decide in 1.63
+  and 1.67 us at typical and 1.44 and 1.23 us at fast_hot (decision bench,
+  schematic). The fan-out loop keeps 51.6, 56.4 and 50.3 degrees or more
+  at every input point at typical, slow_cold and fast_hot, and the macro
+  draws 166 uA with 9 uA in (stability and supply benches, schematic).
+
+15. Conveyor input slow to settle at slow_cold
+==============================================
+
+What failed
+  Both steps to 0.55 uA stayed undecided after 4 us at slow_cold, with
+  every larger step deciding within 1.19 us (decision bench, slow_cold,
+  schematic).
+
+Cause
+  IIN leaves VREF by 185 mV on the step to -0.55 uA and returns only
+  slowly, 32 mV off after 4 us, while the GN line creeps up, so part of
+  the signal flows into the source's 2 MOhm and the current reaching IABS
+  rises over microseconds. IABS and the fan-out's gate line follow it
+  (scratch transient of the whole macro, slow_cold, schematic). The same
+  run stopped with "timestep too small" on VREF 0.24 us after the input
+  fell back to zero, as in item 10.
+
+Fix
+  Open; it lies in ``cloq_absval``.
+
+16. Decision bench over its time budget
+=======================================
+
+What failed
+  The decision bench took 441 CPU seconds at typical against 120 s
+  (decision bench, typical, schematic).
+
+Cause
+  About 19,500 time points at about 20 ms each. Each step and each return
+  to zero costs about 500 points, because every comparator and encoder
+  edge sets the time step. Loosening trtol to 7 stopped the transient with
+  "timestep too small" (scratch transient, typical), and the KLU solver
+  saved about 5%, because device evaluation dominates.
+
+Fix
+  Open. The bench keeps only the vectors it reads. Its length is set by
+  the specification's steps and idle time.
+
+17. Fan-out devices past the model's fitted length
+==================================================
+
+What failed
+  The fan-out's matched devices were 16 um long, beyond the kit model's
+  fitted range of 0.13 to 10 um.
+
+Cause
+  One device of W/L = 1 and 256 um2 per output.
+
+Fix
+  Each output's device is two series halves of 20 um / 10 um, each its own
+  instance, which also raises the area to 400 um2 per output. Output k
+  against output 4 at 0.5 uA then has a sigma of 0.59% at 27 C and 0.69%
+  at -20 C, against 0.68% and 0.79% for the first cut (100 seeds, scratch
+  DC runs of ``cloq_fanout`` with ``cloq_bias`` and an ideal input current,
+  typical process). Two 8 um halves of the first cut's 256 um2 gave 0.86%
+  at -20 C, so the split alone costs matching and the added area pays for
+  it.
