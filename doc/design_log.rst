@@ -334,3 +334,23 @@ Fix
   typical process). Two 8 um halves of the first cut's 256 um2 gave 0.86%
   at -20 C, so the split alone costs matching and the added area pays for
   it.
+
+18. Ladder gate line kicked by the largest steps
+================================================
+
+What failed
+  On the steps to plus and minus 9.9 uA the ladder's gate line G leaves
+  its idle level by 29.5 and 45.1 mV and comes back within 1 mV only 2.48
+  and 2.42 us after the edge (decision bench, typical, schematic); 35.3 and
+  38.9 mV, 2.70 and 2.60 us at fast_hot; 14.8 and 41.3 mV, 3.05 and
+  2.72 us at slow_cold. A unit's current moves by about 1% per mV of G.
+
+Cause
+  Every branch unit's drain falls from near VDD as its summing node
+  trips, and the charge through the units' gate-drain capacitance lands
+  on G, which the buffer then restores.
+
+Fix
+  Open; it lies in ``cloq_ladder``. No wrong code was read 2 us after any
+  edge at typical and fast_hot, and every 9.9 uA step decided within
+  1.11 us at the three corners.
