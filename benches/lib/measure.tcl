@@ -131,8 +131,8 @@ proc measure::sar_search {probe} {
 # that negative feedback reads 0 degrees at low frequency. The phase is
 # unwrapped from the lowest frequency, and the margin at a unity crossing is
 # 180 less the distance of the phase from 0, which is 180 plus the phase for
-# a lagging loop. The figure is the first crossing's, or the smallest where
-# the gain comes back to unity.
+# a lagging loop. The figure is that of the first crossing, or the smallest
+# over every crossing where the gain comes back up through unity.
 #
 # A loop that cannot be judged returns the failing value -180 instead, and
 # measure::loop_fault names the reason: its phase at the lowest frequency is
