@@ -297,23 +297,29 @@ Cause
 Fix
   Open; it lies in ``cloq_absval``.
 
-16. Decision bench over its time budget
-=======================================
+16. Decision and stability benches over their time budgets
+===========================================================
 
 What failed
-  The decision bench took 441 CPU seconds at typical against 120 s
-  (decision bench, typical, schematic).
+  The decision bench took 441 CPU seconds at typical against 120 s, and
+  the stability bench 61 s against 30 s (decision and stability benches,
+  typical, schematic).
 
 Cause
-  About 19,500 time points at about 20 ms each. Each step and each return
-  to zero costs about 500 points, because every comparator and encoder
-  edge sets the time step. Loosening trtol to 7 stopped the transient with
-  "timestep too small" (scratch transient, typical), and the KLU solver
-  saved about 5%, because device evaluation dominates.
+  The decision run has about 19,500 time points at about 20 ms each. Each
+  step and each return to zero costs about 500 points, because every
+  comparator and encoder edge sets the time step. Loosening trtol to 7
+  stopped the transient with "timestep too small" (scratch transient,
+  typical), and the KLU solver saved about 5%, because device evaluation
+  dominates. The stability bench spends most of its time in seven
+  operating points, each needing about 5 s of gmin stepping; a .nodeset
+  taken from the neighbouring input point does not avoid it.
 
 Fix
-  Open. The bench keeps only the vectors it reads. Its length is set by
-  the specification's steps and idle time.
+  Open. The decision bench keeps only the vectors it reads, and its length
+  is set by the specification's steps and idle time. The stability bench
+  solves its seven operating points in one run instead of seven, which
+  saves the start-up of six runs (about 1.7 s each).
 
 17. Fan-out devices past the model's fitted length
 ==================================================
