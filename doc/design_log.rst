@@ -201,7 +201,7 @@ What failed
   The stability bench printed 83 degrees for the conveyor at -0.5 uA,
   whose return ratio is -2686 at 1 Hz, and 85 degrees for the ladder
   buffer, whose measured gain was 0.003 at low frequency and 2.6 near
-  300 kHz (stability bench, typical, schematic).
+  300 kHz (stability bench, typical, schematic, first cut).
 
 Cause
   The margin was taken as 180 degrees less the phase's distance from 0 at
@@ -233,7 +233,7 @@ Fix
   The bench splits G at the buffer's output instead: the drains of XAM
   (terminal 1) and XAO (terminal 1) form the driver side, and every gate on
   G the load side. The loop gain is then 1.7e4 at 1 Hz and the margin 85.6
-  degrees at zero input and 80.7 degrees at plus and minus 12 uA (stability
+  degrees at zero input and 80.8 degrees at plus and minus 12 uA (stability
   bench, typical, schematic).
 
 13. Fold loop phase rising at +12 uA
@@ -282,7 +282,7 @@ Fix
 
 What failed
   Both steps to 0.55 uA stayed undecided after 4 us at slow_cold, with
-  every larger step deciding within 1.19 us (decision bench, slow_cold,
+  every larger step deciding within 1.28 us (decision bench, slow_cold,
   schematic).
 
 Cause
@@ -295,7 +295,7 @@ Cause
   fell back to zero, as in item 10.
 
 Fix
-  Open; it lies in ``cloq_absval``.
+  Open. It lies in ``cloq_absval``.
 
 16. Decision and stability benches over their time budgets
 ===========================================================
@@ -312,7 +312,7 @@ Cause
   stopped the transient with "timestep too small" (scratch transient,
   typical), and the KLU solver saved about 5%, because device evaluation
   dominates. The stability bench spends most of its time in seven
-  operating points, each needing about 5 s of gmin stepping; a .nodeset
+  operating points, each needing about 5 s of gmin stepping. A .nodeset
   taken from the neighbouring input point does not avoid it.
 
 Fix
@@ -357,6 +357,6 @@ Cause
   on G, which the buffer then restores.
 
 Fix
-  Open; it lies in ``cloq_ladder``. No wrong code was read 2 us after any
+  Open. It lies in ``cloq_ladder``. No wrong code was read 2 us after any
   edge at typical and fast_hot, and every 9.9 uA step decided within
   1.11 us at the three corners.
