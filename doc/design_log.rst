@@ -347,9 +347,10 @@ Fix
 What failed
   On the steps to plus and minus 9.9 uA the ladder's gate line G leaves
   its idle level by 29.5 and 45.1 mV and comes back within 1 mV only 2.48
-  and 2.42 us after the edge (decision bench, typical, schematic); 35.3 and
-  38.9 mV, 2.70 and 2.60 us at fast_hot; 14.8 and 41.3 mV, 3.05 and
-  2.72 us at slow_cold. A unit's current moves by about 1% per mV of G.
+  and 2.42 us after the edge at typical. At fast_hot the figures are 35.3
+  and 38.9 mV with 2.70 and 2.60 us, and at slow_cold 14.8 and 41.3 mV
+  with 3.05 and 2.72 us (decision bench, schematic). A unit's current
+  moves by about 1% per mV of G.
 
 Cause
   Every branch unit's drain falls from near VDD as its summing node
