@@ -47,7 +47,7 @@ XC7   OUT7   NCAS  foot7 VSS  sg13_lv_nmos w=12u l=0.5u ng=1 ad=4.08p as=4.08p p
 
 * follower from IABS to the gate line
 XN1   VDD    IABS  gate  VSS  sg13_lv_nmos w=400u l=0.5u ng=40 ad=69.7p as=69.7p pd=423.9u ps=423.9u $ deep weak inversion for a low VGS, so IABS stays below 0.9 V at 12 uA and 1.08 V
-XN2   gate   NBA   VSS   VSS  sg13_lv_nmos w=28u  l=1u ng=4  ad=5.95p as=5.95p pd=36.7u  ps=36.7u   $ fixed follower bias, about 30 uA
+XN2   gate   NBA   VSS   VSS  sg13_lv_nmos w=28u  l=1u ng=4  ad=5.95p as=5.95p pd=36.7u  ps=36.7u   $ fixed follower bias, about 25 uA
 
 * The follower bias grows with the input through this unmatched copy, because
 * the gate line pole has to stay above the loop crossover at 12 uA.

@@ -268,7 +268,7 @@ Cause
 
 Fix
   The follower is a 400 um / 0.5 um device in weak inversion, biased at
-  about 30 uA and growing by about seven times IABS, so the gate-line pole
+  about 25 uA and growing by about seven times IABS, so the gate-line pole
   sits well above the loop crossover and 1.2 pF on IABS is enough. The
   output cascodes are 12 um / 0.5 um, which takes gate off each foot and
   drain off each summing node. The steps to 0.55 uA now decide in 1.63
