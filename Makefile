@@ -1,15 +1,19 @@
 #------------------------------------------------------------------------------
 # Makefile   cloq quantizer macro
 #------------------------------------------------------------------------------
-SIGNOFF ?= signoff
-CONFIG  := signoff/cloq.toml
-CORNER  ?= typical
-BENCHES := absval sign stability thresholds decision system supply
+SIGNOFF   ?= signoff
+PDK_ROOT  ?= /opt/pdk
+CONFIG    := signoff/cloq.toml
+CROSSINGS := signoff/crossings/cloq_crossings.toml
+CORNER    ?= typical
+BENCHES   := absval sign stability thresholds decision system supply
 
-RTL     := rtl/cloq_trim.sv rtl/cloq_trim_cosim.sv
-COSIM   := build/rtl/cloq_trim_cosim.vvp
+RTL       := rtl/cloq_trim.sv rtl/cloq_trim_cosim.sv
+COSIM     := build/rtl/cloq_trim_cosim.vvp
+LAYOUT    := build/layout/cloq_core.gds
+MAGICRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all rtl test unit signoff clean $(BENCHES)
+.PHONY: all rtl layout test unit signoff crossings clean $(BENCHES) core
 
 # main job: the whole macro at the typical corner
 all: system
@@ -20,18 +24,37 @@ $(COSIM): $(RTL)
 	mkdir -p $(dir $@)
 	iverilog -g2012 -s cloq_trim_cosim -o $@ $(RTL)
 
+# drawn core, written into build/layout
+layout: $(LAYOUT)
+
+$(LAYOUT): layout/cloq_core.tcl
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/cloq_core.tcl < /dev/null
+
+# layout picture, committed
+doc/cloq_core_layout.png: $(LAYOUT) layout/cloq_core_png.py
+	$(PYTHON_EXE) layout/cloq_core_png.py $(LAYOUT) $@
+
 # one bench at one corner
-$(BENCHES): rtl
-	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER)
+$(BENCHES): rtl layout
+	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER) --samples 0
+
+core: layout
+	$(SIGNOFF) sim signoff/cloq_core.toml core --corner $(CORNER)
+
+# crossed corners, outside CI; figures go to records/crossed_corners.rst
+crossings: rtl layout
+	for bench in absval sign thresholds; do \
+	  $(SIGNOFF) sim $(CROSSINGS) $$bench --samples 0 | tee build/crossings.$$bench.log; \
+	done
 
 unit: rtl
 	tclsh tests/run.tcl --unit
 
-signoff: rtl
+signoff: rtl layout
 	tclsh tests/run.tcl --signoff
 
 # everything CI runs
-test: rtl
+test: rtl layout
 	tclsh tests/run.tcl --unit --signoff
 
 clean:
