@@ -193,3 +193,66 @@ Cause
 
 Fix
   Open; both rows stand in the pending list.
+
+11. Ideal capacitors inside the ladder
+======================================
+
+What failed
+  The first cut of ``cloq_ladder`` held fpd, NS and VRC with ideal
+  capacitors (CFP 50 fF, CNS 0.1 pF, CRC 0.5 pF), which the kit cannot
+  draw and LVS refuses (netlist reading while drawing the core).
+
+Cause
+  The filter and compensation capacitors were written as SPICE elements
+  during the first cut and never replaced.
+
+Fix
+  Each is a PMOS capacitor to VDD (gate on the node, 11.5 fF/um2 in
+  inversion): 2/4 um on fpd, 3/3 um on NS and two fingers of 4/5.5 um on
+  VRC. A PMOS is used because NS sits near 0.15 V, where an NMOS gate
+  would be depleted.
+
+12. Kit generator breaks short and narrow devices
+=================================================
+
+What failed
+  The first drawn core failed DRC with Metal1, Metal2, Via1 and Via2
+  spacing and Metal1 and Metal2 area errors, all in the row of trim
+  inverters and comparators and on small pads (signoff drc,
+  ``cloq_core``, first layout).
+
+Cause
+  The kit's Magic generator puts the gate contact of a 0.13 um long or
+  0.3 um wide device within 0.16 um of its drain and source contacts, and
+  its Metal2 pads on small devices are under 0.144 um2.
+
+Fix
+  The trim inverters and the comparators' second inverters are 0.5 um
+  long, the 0.3 um wide NMOS are 0.5 um wide, and the comparator's first
+  NMOS is 0.5/2 um, which keeps its W/L of 1/4. The layout script grows
+  small pads outwards to the minimum area.
+
+13. Summing node wiring slowed the decision
+===========================================
+
+What failed
+  In the first drawn core every array row carried every summing node
+  across its whole width: 1.06 pF of wiring on SUM1, which had not
+  decided 4 us after its 0.55 uA step, and 2.09 us on the 1.1 uA step
+  (core bench, typical, extracted).
+
+Cause
+  Fixed full-width tracks at 0.6 um pitch in 13 rows and spines that ran
+  to labels above every row. The 50 nA overdrive of the first branch has
+  to discharge the wiring together with the source's 200 fF.
+
+Fix
+  Tracks span only their own stubs and end at the spines, rows end at the
+  spines, tracks are 0.8 um apart and ports are labelled at the top of
+  their own spines: 66 fF on SUM1, 1.27 us at typical and 1.91 us at
+  slow_cold (signoff run of cloq_core, extracted). SUM1 then coupled
+  7.4 fF to its own comparator's mid node through neighbouring gate
+  tracks, which the inverter's gain multiplies. Summing nodes now take the
+  outer gate tracks and the mid nodes the inner ones, and summing node
+  spines have a double gap: 49 fF on SUM1 and 1.72 us at slow_cold (core
+  bench, extracted).

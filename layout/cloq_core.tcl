@@ -296,6 +296,19 @@ proc pad_extension {width} {
   return [expr {max(0.0, 0.15 / $height - 0.2)}]
 }
 
+# Summing nodes take the gate tracks furthest from the devices and the
+# comparators' inner nodes the nearest, because a summing node coupled to
+# its own inverted mid node is slowed by the Miller effect.
+proc track_rank {net} {
+  if {[string match SUM* $net]} { return 0 }
+  if {[string match mid* $net]} { return 2 }
+  return 1
+}
+
+proc track_order {a b} {
+  return [expr {[track_rank $a] - [track_rank $b]}]
+}
+
 proc bridged {left_item right_item} {
   if {$left_item eq "" || $right_item eq ""} { return 0 }
   return [expr {[lindex $left_item 5] eq [lindex $right_item 3]}]
@@ -409,6 +422,7 @@ foreach row $rows {
       if {$net ni $gate_nets} { lappend gate_nets $net }
     }
   }
+  set gate_nets [lsort -command track_order $gate_nets]
   if {$tracks ne ""} {
     lassign $tracks fixed_drain fixed_gate
     foreach net $drain_nets { if {$net ni $fixed_drain} { error "$net has no drain track" } }
@@ -523,10 +537,13 @@ foreach net [lsort [array names channels]] {
   if {$channels($net) > 1 && $net ni $spine_nets} { lappend spine_nets $net }
 }
 set spine_x0 [expr {$x_right + 2.0}]
-set index 0
+# summing node spines get a double gap on both sides
+set sx $spine_x0
 foreach net $spine_nets {
-  dict set spine_x $net [expr {$spine_x0 + $index * $spine_pitch}]
-  incr index
+  set quiet [expr {[string match SUM* $net] ? 2 : 1}]
+  set sx [expr {$sx + ($quiet - 1) * $spine_pitch}]
+  dict set spine_x $net $sx
+  set sx [expr {$sx + $quiet * $spine_pitch}]
 }
 
 foreach track $tracks_all {
