@@ -263,19 +263,31 @@ for {set start 0} {$start < $stride} {incr start} {
     lappend dac_order [lindex $dac_units $k]
   }
 }
-set per_row 17
+# every row of units starts and ends with a dummy pair
+proc dac_dummy {} {
+  device nmos 1 6 VSS VSS VSS
+  device nmos 1 6 VSS VSS VSS
+}
+
+set per_row 15
 set count 0
 foreach entry $dac_order {
+  if {$count % $per_row == 0} { dac_dummy }
   lassign $entry name drain
   dac_unit $name NS $drain
   incr count
-  if {$count % $per_row == 0} { end_row n VSS }
+  if {$count % $per_row == 0} {
+    dac_dummy
+    end_row n VSS
+  }
 }
+
 # the half step: four halves in series
 device nmos 1 6 VSS NS h1m
 device nmos 1 6 h1m NS hm
 device nmos 1 6 hm NS h2m
 device nmos 1 6 h2m NS hs
+dac_dummy
 end_row n VSS
 
 # ============================================================================
