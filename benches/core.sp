@@ -71,13 +71,15 @@ XFF7    q7 qn7 ffclk above_n7 vdd vdd 0 sg13g2_dfrbp_1
 save v(above_n1) v(above_n2) v(above_n3) v(above_n4) v(above_n5) v(above_n6) v(above_n7) v(half)
 tran 10n 24u 0 20n
 
-* Every output must be high before the step. A comparator that has not
-* fallen by 24 us fails its measure, which voids the run.
+* Every output must be high before the step. A measure that fails keeps
+* the failing value set before it, and signoff voids the run as well.
 let vhalf = v(half)[0]
 let idle = vector(7)
 let times = vector(7)
 let k = 0
 foreach node above_n1 above_n2 above_n3 above_n4 above_n5 above_n6 above_n7
+  let level = 0
+  let crossing = 1
   meas tran level min v($node) from=19u to=20u
   meas tran crossing when v($node)=$&vhalf fall=1 from=20u
   let idle[k] = level / (2 * vhalf)
