@@ -256,3 +256,27 @@ Fix
   outer gate tracks and the mid nodes the inner ones, and summing node
   spines have a double gap: 49 fF on SUM1 and 1.72 us at slow_cold (core
   bench, extracted).
+
+14. Macro benches on the extracted core
+=======================================
+
+What failed
+  With the drawn core simulated from its layout, the thresholds bench
+  stopped with "timestep too small" on vref at the 3.0 uA point of its
+  trimmed sweep (vctl = 170) after 649 s of CPU, and the stability bench
+  stopped with "no subcircuit" (thresholds and stability benches,
+  typical, extracted core).
+
+Cause
+  The stability bench opens the ladder's loops inside the cloq_ladder
+  subcircuit, which the flat extracted netlist no longer has. For the
+  thresholds sweep the cause is not found yet. The core alone converges,
+  and its seven trip points at code 16 with HALF set agree with the
+  schematic within 0.001 % (scratch DC sweep, typical, extracted). The
+  macro's sweep also converges from a cold start at 0, 100, 120 and 200,
+  and fails only when continued from 0 past 120.
+
+Fix
+  Open. The stability bench needs the ladder's loop nodes by their
+  extracted names (xl_x and xl_g) or the core's schematic, and the
+  thresholds sweep a restart where its windows change.
