@@ -317,6 +317,24 @@ proc track_rank {net} {
   return 1
 }
 
+# The two smallest branches have the least overdrive, so their summing
+# nodes keep an empty track on either side.
+proc channel_tracks {nets position_name} {
+  global track_pitch
+  upvar $position_name ty
+  set tracks {}
+  set previous ""
+  foreach net $nets {
+    if {$net in {SUM1 SUM2} || $previous in {SUM1 SUM2}} {
+      set ty [expr {$ty + $track_pitch}]
+    }
+    dict set tracks $net $ty
+    set ty [expr {$ty + $track_pitch}]
+    set previous $net
+  }
+  return $tracks
+}
+
 proc track_order {a b} {
   return [expr {[track_rank $a] - [track_rank $b]}]
 }
@@ -444,20 +462,12 @@ foreach row $rows {
   }
 
   # vertical placement
-  set gate_track_y {}
   set ty [expr {$y + 0.5}]
-  foreach net $gate_nets {
-    dict set gate_track_y $net $ty
-    set ty [expr {$ty + $track_pitch}]
-  }
+  set gate_track_y [channel_tracks $gate_nets ty]
   set centre [expr {$ty + 0.4 + $band}]
   set strip_y [expr {$centre + $band + 0.3}]
   set ty [expr {$strip_y + 0.9}]
-  set drain_track_y {}
-  foreach net $drain_nets {
-    dict set drain_track_y $net $ty
-    set ty [expr {$ty + $track_pitch}]
-  }
+  set drain_track_y [channel_tracks $drain_nets ty]
   set y [expr {$ty + $row_gap}]
 
   # devices
