@@ -7,9 +7,7 @@
 * first inverter
 * Long channels put the trip near VDD / 2 at every corner and hold the
 * crossover current near 5 uA, with under 30 fF of gate on the summing node.
-* The NMOS is 0.5 um wide because the kit's Magic generator breaks Metal1
-* spacing and area at 0.3 um; its length keeps the W/L of 1/4.
-XN1     mid     SUM     VSS     VSS  sg13_lv_nmos w=0.5u l=2u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XN1     mid     SUM     VSS     VSS  sg13_lv_nmos w=0.3u l=1.2u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XP1     mid     SUM     VDD     VDD  sg13_lv_pmos w=1.5u l=1u   ad=0.51p  as=0.51p  pd=3.68u ps=3.68u
 
 * second inverter

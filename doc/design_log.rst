@@ -228,9 +228,12 @@ Cause
 
 Fix
   The trim inverters and the comparators' second inverters are 0.5 um
-  long, the 0.3 um wide NMOS are 0.5 um wide, and the comparator's first
-  NMOS is 0.5/2 um, which keeps its W/L of 1/4. The layout script grows
-  small pads outwards to the minimum area.
+  long, and the trim inverters' NMOS 0.5 um wide. The comparator's first
+  NMOS keeps its 0.3/1.2 um: the layout script moves the gate contact of
+  a device under 0.5 um wide 40 nm further out (the generator's
+  gate_to_polycont of 0.26 um) and grows small Metal1 and Metal2 pads
+  outwards to the minimum area. A first fix that widened this NMOS to
+  0.5/2 um added 7 fF of gate to every summing node.
 
 13. Summing node wiring slowed the decision
 ===========================================

@@ -173,7 +173,7 @@ foreach bit {0 1 2 3 4} {
 }
 device nmos 0.5 0.5 half_n HALF VSS
 for {set k 1} {$k <= 7} {incr k} {
-  device nmos 0.5 2 mid$k SUM$k VSS
+  device nmos 0.3 1.2 mid$k SUM$k VSS
   device nmos 0.5 0.5 ABOVE_N$k mid$k VSS
 }
 end_row n VSS
@@ -302,6 +302,12 @@ foreach row $rows {
   }
 }
 
+# The generator's gate contact of a device under 0.5 um wide sits 0.16 um
+# from its drain and source Metal1, so it is moved 40 nm further out.
+proc poly_contact {width} {
+  return [expr {$width < 0.5 ? 0.26 : 0.22}]
+}
+
 # Metal2 needed beside a drain pad to reach the minimum area of 0.144 um2
 proc pad_extension {width} {
   set height [expr {max($width - 0.06, 0.29)}]
@@ -368,7 +374,7 @@ proc device_cell {model width length} {
   set key $model/$width/$length
   if {![info exists cells($key)]} {
     box values 0 0 0 0
-    set parameters [list w $width l $length nf 1 m 1 guard 0]
+    set parameters [list w $width l $length nf 1 m 1 guard 0 gate_to_polycont [poly_contact $width]]
     set instance [magic::gencell_create sg13_lv_$model sg13g2 $parameters]
     set cells($key) [instance list celldef $instance]
     select cell $instance
@@ -441,7 +447,7 @@ foreach row $rows {
     if {!$local_right} {
       lappend pads [list drain [expr {$x + $half}] $right 0.0]
     }
-    lappend pads [list gate $x $gate [expr {-$width / 2.0 - 0.22}]]
+    lappend pads [list gate $x $gate [expr {-$width / 2.0 - [poly_contact $width]}]]
   }
   lappend pads [list drain $tap_x $body [expr {$band + 0.3}]]
   foreach pad $pads {
@@ -487,10 +493,15 @@ foreach row $rows {
       paint_box metal2 [expr {$x - $edge - $extension}] [expr {$centre - $pad_half}] [expr {$x - $edge + 0.2}] [expr {$centre + $pad_half}]
       paint_box metal2 [expr {$x + $edge - 0.2}] [expr {$centre - $pad_half}] [expr {$x + $edge + $extension}] [expr {$centre + $pad_half}]
     }
+    if {$width < 0.5} {
+      set edge [expr {$length / 2.0 + 0.19}]
+      paint_box metal1 [expr {$x - $edge - 0.3}] [expr {$centre - 0.105}] [expr {$x - $edge}] [expr {$centre + 0.105}]
+      paint_box metal1 [expr {$x + $edge}] [expr {$centre - 0.105}] [expr {$x + $edge + 0.3}] [expr {$centre + 0.105}]
+    }
     set gate_width [expr {max($length - 0.22, 0.2)}]
     if {$gate_width * 0.29 < 0.15} {
       set reach [expr {0.15 / $gate_width}]
-      set inner [expr {$width / 2.0 + 0.075}]
+      set inner [expr {$width / 2.0 + [poly_contact $width] - 0.145}]
       paint_box metal2 [expr {$x - $gate_width / 2.0}] [expr {$centre + $inner}] [expr {$x + $gate_width / 2.0}] [expr {$centre + $inner + $reach}]
       paint_box metal2 [expr {$x - $gate_width / 2.0}] [expr {$centre - $inner - $reach}] [expr {$x + $gate_width / 2.0}] [expr {$centre - $inner}]
     }
