@@ -258,7 +258,10 @@ Fix
   tracks, which the inverter's gain multiplies. Summing nodes now take the
   outer gate tracks and the mid nodes the inner ones, and summing node
   spines have a double gap: 49 fF on SUM1 and 1.72 us at slow_cold (core
-  bench, extracted).
+  bench, extracted). Empty tracks beside SUM1 and SUM2 then left 42 fF on
+  SUM1, and with the comparator's first NMOS back at 0.3/1.2 um (entry
+  12) the slowest decision is 1.12, 1.53 and 0.97 us at typical,
+  slow_cold and fast_hot (signoff run of cloq_core, extracted).
 
 14. Macro benches on the extracted core
 =======================================
