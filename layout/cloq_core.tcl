@@ -1,12 +1,6 @@
 #------------------------------------------------------------------------------
 # cloq_core.tcl   Magic layout of the ladder and comparators
 #------------------------------------------------------------------------------
-# Every device is placed in a row of its own kind. A row has a gate channel
-# below it and a drain channel above it, each with one Metal4 track per net.
-# Metal3 stubs join the device pads to the tracks, Metal2 bridges join the
-# facing pads of series devices, and Metal5 spines on the right join the
-# tracks of every net that leaves its channel.
-
 set root [file normalize [file join [file dirname [info script]] ..]]
 file mkdir [file join $root build layout]
 cd [file join $root build layout]
@@ -353,6 +347,10 @@ proc bridged {left_item right_item} {
 # ============================================================================
 # drawing
 # ============================================================================
+# A row has a gate channel below it and a drain channel above it, with one
+# Metal4 track per net. Metal3 stubs join the device pads to the tracks,
+# Metal2 bridges join the facing pads of series devices, and Metal5 spines
+# on the right join the tracks of every net that leaves its channel.
 load cloq_core
 units internal
 snap internal
