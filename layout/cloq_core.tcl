@@ -12,6 +12,7 @@ cd [file join $root build layout]
 proc u {value} { return [expr {int(round($value * 200))}] }
 
 set track_pitch   0.8
+set quiet_pitch   0.6
 set pad_gap       0.6
 set spine_pitch   0.8
 set row_gap       1.0
@@ -319,17 +320,16 @@ proc track_rank {net} {
 
 # The two smallest branches have the least overdrive, so their summing
 # nodes keep an empty track on either side.
-proc channel_tracks {nets position_name} {
-  global track_pitch
+proc channel_tracks {nets position_name pitch} {
   upvar $position_name ty
   set tracks {}
   set previous ""
   foreach net $nets {
     if {$net in {SUM1 SUM2} || $previous in {SUM1 SUM2}} {
-      set ty [expr {$ty + $track_pitch}]
+      set ty [expr {$ty + $pitch}]
     }
     dict set tracks $net $ty
-    set ty [expr {$ty + $track_pitch}]
+    set ty [expr {$ty + $pitch}]
     set previous $net
   }
   return $tracks
@@ -466,12 +466,17 @@ foreach row $rows {
   }
 
   # vertical placement
+  # Rows that carry a summing node keep the wider pitch.
+  set pitch $quiet_pitch
+  foreach net [concat $gate_nets $drain_nets] {
+    if {[string match SUM* $net]} { set pitch $track_pitch }
+  }
   set ty [expr {$y + 0.5}]
-  set gate_track_y [channel_tracks $gate_nets ty]
+  set gate_track_y [channel_tracks $gate_nets ty $pitch]
   set centre [expr {$ty + 0.4 + $band}]
   set strip_y [expr {$centre + $band + 0.3}]
   set ty [expr {$strip_y + 0.9}]
-  set drain_track_y [channel_tracks $drain_nets ty]
+  set drain_track_y [channel_tracks $drain_nets ty $pitch]
   set y [expr {$ty + $row_gap}]
 
   # devices
