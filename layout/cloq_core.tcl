@@ -5,6 +5,9 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 file mkdir [file join $root build layout]
 cd [file join $root build layout]
 
+# Magic would load an earlier cell and draw over it.
+file delete -force cloq_core.mag cloq_core.gds
+
 # ============================================================================
 # grid and pitches
 # ============================================================================
