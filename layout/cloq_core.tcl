@@ -100,6 +100,16 @@ proc array_plan {} {
     set cell([expr {$c + $dr}],[expr {$c + $dk}]) X
   }
 
+  # The two smallest branches are mirrored left to right, so that each of
+  # their rows needs one short track: branch 1 in the centre row, branch 2
+  # as a quad.
+  foreach {r k} [list $c [expr {$c - 2}] $c [expr {$c + 2}]] {
+    set cell($r,$k) SUM1
+  }
+  foreach {dr dk} {-2 -2 -2 2 2 -2 2 2} {
+    set cell([expr {$c + $dr}],[expr {$c + $dk}]) SUM2
+  }
+
   # free pairs, nearest first
   set pairs {}
   for {set r 1} {$r < $n - 1} {incr r} {
@@ -113,7 +123,7 @@ proc array_plan {} {
   }
   set pairs [lsort -real -index 0 $pairs]
 
-  set need {SUM1 1 SUM2 2 SUM3 3 SUM4 6 SUM5 9 SUM6 12 SUM7 18 dummy 5}
+  set need {SUM3 3 SUM4 6 SUM5 9 SUM6 12 SUM7 18 dummy 5}
   set total 0
   foreach {net count} $need { set given($net) 0; incr total $count }
   set dealt 0
