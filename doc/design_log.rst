@@ -261,7 +261,10 @@ Fix
   bench, extracted). Empty tracks beside SUM1 and SUM2 then left 42 fF on
   SUM1, and with the comparator's first NMOS back at 0.3/1.2 um (entry
   12) the slowest decision is 1.12, 1.53 and 0.97 us at typical,
-  slow_cold and fast_hot (signoff run of cloq_core, extracted).
+  slow_cold and fast_hot (signoff run of cloq_core, extracted). Branch 1
+  now sits in the centre row and branch 2 in a quad, each pair mirrored
+  left to right, so that every row of theirs has one short track: 34 fF
+  on SUM1 and 50 fF on SUM2 (extraction of cloq_core).
 
 14. Macro benches on the extracted core
 =======================================
