@@ -289,3 +289,22 @@ Fix
   Open. The stability bench needs the ladder's loop nodes by their
   extracted names (xl_x and xl_g) or the core's schematic, and the
   thresholds sweep a restart where its windows change.
+
+15. Macro decision slower on the extracted core
+===============================================
+
+What failed
+  With the core simulated from its layout, the macro's slowest decision
+  rose from 2.17 us (first cut, estimated wire loads) to 2.50 us, on the
+  step to -0.55 uA, and the run took 902 s of CPU against 433 s
+  (decision bench, typical, extracted core against schematic).
+
+Cause
+  The summing node of the first branch carried 49 fF of extracted wiring
+  against the 20 fF estimate, and the comparator's first NMOS had been
+  widened (entry 12). Only 50 nA of overdrive charges that node.
+
+Fix
+  The placement and track changes of entries 12 and 13 bring it to
+  2.29 us (decision bench, typical, extracted core, 929 s of CPU). The
+  row was already missed on the schematic and stays in the pending list.
