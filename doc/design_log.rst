@@ -298,7 +298,7 @@ Fix
   Open. It lies in ``cloq_absval``.
 
 16. Decision and stability benches over their time budgets
-===========================================================
+==========================================================
 
 What failed
   The decision bench took 441 CPU seconds at typical against 120 s, and
@@ -361,3 +361,118 @@ Fix
   Open. It lies in ``cloq_ladder``. No wrong code was read 2 us after any
   edge at typical and fast_hot, and every 9.9 uA step decided within
   1.11 us at the three corners.
+
+19. Ideal capacitors inside the ladder
+======================================
+
+What failed
+  The first cut of ``cloq_ladder`` held fpd, NS and VRC with ideal
+  capacitors (CFP 50 fF, CNS 0.1 pF, CRC 0.5 pF), which the kit cannot
+  draw and LVS refuses (netlist reading while drawing the core).
+
+Cause
+  The filter and compensation capacitors were written as SPICE elements
+  during the first cut and never replaced.
+
+Fix
+  Each is a PMOS capacitor to VDD (gate on the node, 11.5 fF/um2 in
+  inversion): 2/4 um on fpd, 3/3 um on NS and two fingers of 4/5.5 um on
+  VRC. A PMOS is used because NS sits near 0.15 V, where an NMOS gate
+  would be depleted.
+
+20. Kit generator breaks short and narrow devices
+=================================================
+
+What failed
+  The first drawn core failed DRC with Metal1, Metal2, Via1 and Via2
+  spacing and Metal1 and Metal2 area errors, all in the row of trim
+  inverters and comparators and on small pads (signoff drc,
+  ``cloq_core``, first layout).
+
+Cause
+  The kit's Magic generator puts the gate contact of a 0.13 um long or
+  0.3 um wide device within 0.16 um of its drain and source contacts, and
+  its Metal2 pads on small devices are under 0.144 um2.
+
+Fix
+  The trim inverters and the comparators' second inverters are 0.5 um
+  long, and the trim inverters' NMOS 0.5 um wide. The comparator's first
+  NMOS keeps its 0.3/1.2 um: the layout script moves the gate contact of
+  a device under 0.5 um wide 40 nm further out (the generator's
+  gate_to_polycont of 0.26 um) and grows small Metal1 and Metal2 pads
+  outwards to the minimum area. A first fix that widened this NMOS to
+  0.5/2 um added 7 fF of gate to every summing node.
+
+21. Summing node wiring slowed the decision
+===========================================
+
+What failed
+  In the first drawn core every array row carried every summing node
+  across its whole width: 1.06 pF of wiring on SUM1, which had not
+  decided 4 us after its 0.55 uA step, and 2.09 us on the 1.1 uA step
+  (core bench, typical, extracted).
+
+Cause
+  Fixed full-width tracks at 0.6 um pitch in 13 rows and spines that ran
+  to labels above every row. The 50 nA overdrive of the first branch has
+  to discharge the wiring together with the source's 200 fF.
+
+Fix
+  Tracks span only their own stubs and end at the spines, rows end at the
+  spines, tracks are 0.8 um apart and ports are labelled at the top of
+  their own spines: 66 fF on SUM1, 1.27 us at typical and 1.91 us at
+  slow_cold (signoff run of cloq_core, extracted). SUM1 then coupled
+  7.4 fF to its own comparator's mid node through neighbouring gate
+  tracks, which the inverter's gain multiplies. Summing nodes now take the
+  outer gate tracks and the mid nodes the inner ones, and summing node
+  spines have a double gap: 49 fF on SUM1 and 1.72 us at slow_cold (core
+  bench, extracted). Empty tracks beside SUM1 and SUM2 then left 42 fF on
+  SUM1, and with the comparator's first NMOS back at 0.3/1.2 um (entry
+  12) the slowest decision is 1.12, 1.53 and 0.97 us at typical,
+  slow_cold and fast_hot (signoff run of cloq_core, extracted). Branch 1
+  now sits in the centre row and branch 2 in a quad, each pair mirrored
+  left to right, so that every row of theirs has one short track: 34 fF
+  on SUM1 and 50 fF on SUM2 (extraction of cloq_core).
+
+22. Macro benches on the extracted core
+=======================================
+
+What failed
+  With the drawn core simulated from its layout, the thresholds bench
+  stopped with "timestep too small" on vref at the 3.0 uA point of its
+  trimmed sweep (vctl = 170) after 649 s of CPU, and the stability bench
+  stopped with "no subcircuit" (thresholds and stability benches,
+  typical, extracted core).
+
+Cause
+  The stability bench opens the ladder's loops inside the cloq_ladder
+  subcircuit, which the flat extracted netlist no longer has. For the
+  thresholds sweep the cause is not found yet. The core alone converges,
+  and its seven trip points at code 16 with HALF set agree with the
+  schematic within 0.001 % (scratch DC sweep, typical, extracted). The
+  macro's sweep also converges from a cold start at 0, 100, 120 and 200,
+  and fails only when continued from 0 past 120.
+
+Fix
+  Open. The stability bench needs the ladder's loop nodes by their
+  extracted names (xl_x and xl_g) or the core's schematic, and the
+  thresholds sweep a restart where its windows change.
+
+23. Macro decision slower on the extracted core
+===============================================
+
+What failed
+  With the core simulated from its layout, the macro's slowest decision
+  rose from 2.17 us (first cut, estimated wire loads) to 2.50 us, on the
+  step to -0.55 uA, and the run took 902 s of CPU against 433 s
+  (decision bench, typical, extracted core against schematic).
+
+Cause
+  The summing node of the first branch carried 49 fF of extracted wiring
+  against the 20 fF estimate, and the comparator's first NMOS had been
+  widened (entry 12). Only 50 nA of overdrive charges that node.
+
+Fix
+  The placement and track changes of entries 12 and 13 bring it to
+  2.29 us (decision bench, typical, extracted core, 929 s of CPU). The
+  row was already missed on the schematic and stays in the pending list.
