@@ -470,9 +470,9 @@ What failed
 Cause
   The summing node of the first branch carried 49 fF of extracted wiring
   against the 20 fF estimate, and the comparator's first NMOS had been
-  widened (entry 12). Only 50 nA of overdrive charges that node.
+  widened (entry 20). Only 50 nA of overdrive charges that node.
 
 Fix
-  The placement and track changes of entries 12 and 13 bring it to
+  The placement and track changes of entries 20 and 21 bring it to
   2.29 us (decision bench, typical, extracted core, 929 s of CPU). The
   row was already missed on the schematic and stays in the pending list.
