@@ -23,6 +23,33 @@ set loops {
   reference cloq_ladder  X     load  {XAP 2}         xdut.xcore.xl. xdut.xcore.xl.x  ends
   buffer    cloq_ladder  G     drive {XAM 1 XAO 1}   xdut.xcore.xl. xdut.xcore.xl.g  ends
 }
+
+# The drawn core arrives flat, with its devices renumbered and the ladder's
+# nodes as xl_x and xl_g. Its breaks are chosen by rule: the gates on X of
+# every device that is no capacitor to VDD (the fingers of XAP), and every
+# source or drain on G (the fingers of XAM and XAO).
+set flat_loops {
+  reference cloq_core    xl_x  load  reference_rule  xdut.xcore.    xdut.xcore.xl_x  ends
+  buffer    cloq_core    xl_g  drive buffer_rule     xdut.xcore.    xdut.xcore.xl_g  ends
+}
+
+proc reference_rule {fields} {
+  if {[string equal -nocase [lindex $fields 2] xl_x] && ![string equal -nocase [lindex $fields 4] VDD]} {
+    return 2
+  }
+  return {}
+}
+
+proc buffer_rule {fields} {
+  set moved {}
+  foreach terminal {1 3} {
+    if {[string equal -nocase [lindex $fields $terminal] xl_g]} {
+      lappend moved $terminal
+    }
+  }
+  return $moved
+}
+
 set points_ua {0 0.05 -0.05 0.5 -0.5 12 -12}
 set end_points_ua {0 12 -12}
 
@@ -30,11 +57,18 @@ set end_points_ua {0 12 -12}
 # A copy of the signoff netlist in the run folder, with each break in place.
 # Returns name, driver and load node per loop, as the top level sees them.
 proc probed_netlist {path} {
-  global loops
+  global loops flat_loops
   set text [spice::slurp [spice::env SIGNOFF_NETLIST]]
+  if {![regexp -nocase -line {^\.subckt\s+cloq_ladder\s} $text]} {
+    set loops [concat [lrange $loops 0 23] $flat_loops]
+  }
   set probes {}
   foreach {name cell node side terminals prefix outer -} $loops {
-    lassign [loop::break_netlist $text $cell $node $name $side $terminals] text driver load
+    if {[llength $terminals] == 1} {
+      lassign [loop::break_where $text $cell $node $name $side $terminals] text driver load
+    } else {
+      lassign [loop::break_netlist $text $cell $node $name $side $terminals] text driver load
+    }
     foreach local [list $driver $load] {
       lappend probes [expr {$local eq $node ? $outer : "$prefix$local"}]
     }

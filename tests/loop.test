@@ -118,6 +118,30 @@ test loop-break-drive {a split at the transconductor's output} -body {
   expr {abs($measured - $expected) < 1.0}
 } -result 1
 
+# terminals chosen by a rule, as in a flat extracted netlist
+proc gate_rule {fields} {
+  switch -- [lindex $fields 0] {
+    G1      {return 3}
+    CG      {return 1}
+    default {return {}}
+  }
+}
+
+test loop-break-rule {a break by rule reads as the break by name} -body {
+  set dir [file join $root build tests loop]
+  file mkdir $dir
+  lassign [loop::break_where [rc_cell 1e-3 100e3 10e-12 10e3 100e-12] rcloop n rule load gate_rule] cell driver load
+  set control [loop::control x1. x1.$driver x1.$load $dir/rule.txt]
+  spice::spit $dir/rule.sp [join [list "* rc loop rule" $cell "X1 rcloop" ".control" \
+    [string map {vprobe vprobe_rule iprobe iprobe_rule} $control] ".endc" ".end"] \n]
+  exec sh -c "cd '$dir' && ngspice -b rule.sp > rule.log 2>&1"
+  expr {abs([loop::margin $dir/rule.txt] - [analytic_margin 1e-3 100e3 10e-12 10e3 100e-12]) < 1.0}
+} -result 1
+
+test loop-break-rule-empty {a rule that picks nothing fails} -body {
+  loop::break_where [rc_cell 1e-3 1e5 1e-11 1e4 1e-10] rcloop n none load {apply {{fields} {return {}}}}
+} -returnCodes error -result {no terminal of rcloop on n to break}
+
 test loop-break-wrong-node {a terminal on another node fails} -body {
   loop::break_netlist [rc_cell 1e-3 1e5 1e-11 1e4 1e-10] rcloop x bad load {G1 3}
 } -returnCodes error -match glob -result {rcloop G1 terminal 3 is n, not x}

@@ -77,35 +77,70 @@ proc loop::fault {path} {
 # amplifier split from every load on their node. Returns the edited netlist
 # and the local names of the driver and load nodes.
 proc loop::break_netlist {text cell node name side terminals} {
-  if {$side ni {load drive}} {
-    error "break side must be load or drive, not $side"
-  }
   if {[llength $terminals] == 0 || [llength $terminals] % 2} {
     error "break terminals must be instance and terminal pairs"
   }
-  set moved ${node}_${name}_probe
   lassign [spice::subckt_range $text $cell] first last
-  set lines [split [string range $text $first $last] \n]
-  foreach {instance terminal} $terminals {
-    set found 0
-    for {set i 0} {$i < [llength $lines]} {incr i} {
-      set fields [regexp -all -inline {\S+} [lindex $lines $i]]
-      if {![string equal -nocase [lindex $fields 0] $instance]} continue
-      if {![string equal -nocase [lindex $fields $terminal] $node]} {
-        error "$cell $instance terminal $terminal is [lindex $fields $terminal], not $node"
-      }
-      lset fields $terminal $moved
-      lset lines $i [join $fields]
-      incr found
-    }
+  set body [string range $text $first $last]
+  foreach {instance -} $terminals {
+    set found [regexp -all -nocase -line "^\\s*$instance\\s" $body]
     if {$found != 1} {
       error "instance $instance found $found times in $cell"
     }
   }
+  return [break_where $text $cell $node $name $side [list loop::listed $terminals]]
+}
+
+# terminals of the listed instances
+proc loop::listed {terminals fields} {
+  set moved {}
+  foreach {instance terminal} $terminals {
+    if {[string equal -nocase [lindex $fields 0] $instance]} {
+      lappend moved $terminal
+    }
+  }
+  return $moved
+}
+
+# The same break where the terminals are chosen by a rule: select is a
+# command prefix called with the fields of each device line, returning the
+# terminals to move. This serves a flat extracted netlist, whose devices
+# have lost their names. Each terminal moved must be on node, and at least
+# one must move.
+proc loop::break_where {text cell node name side select} {
+  if {$side ni {load drive}} {
+    error "break side must be load or drive, not $side"
+  }
+  set moved_node ${node}_${name}_probe
+  lassign [spice::subckt_range $text $cell] first last
+  set lines [split [string range $text $first $last] \n]
+  set count 0
+  set seen {}
+  for {set i 0} {$i < [llength $lines]} {incr i} {
+    set fields [regexp -all -inline {\S+} [lindex $lines $i]]
+    if {[llength $fields] < 3 || [string index [lindex $fields 0] 0] in {. * +}} continue
+    set terminals [{*}$select $fields]
+    if {[llength $terminals] == 0} continue
+    lappend seen [string tolower [lindex $fields 0]]
+    foreach terminal $terminals {
+      if {![string equal -nocase [lindex $fields $terminal] $node]} {
+        error "$cell [lindex $fields 0] terminal $terminal is [lindex $fields $terminal], not $node"
+      }
+      lset fields $terminal $moved_node
+      incr count
+    }
+    lset lines $i [join $fields]
+  }
+  if {$count == 0} {
+    error "no terminal of $cell on $node to break"
+  }
+  if {[llength [lsort -unique $seen]] != [llength $seen]} {
+    error "an instance of $cell is listed twice"
+  }
   if {$side eq "load"} {
-    set pair [list $node $moved]
+    set pair [list $node $moved_node]
   } else {
-    set pair [list $moved $node]
+    set pair [list $moved_node $node]
   }
   set probe [string map [list VPROBE VPROBE_$name IPROBE IPROBE_$name] [loop::probe {*}$pair]]
   set lines [linsert $lines end-1 $probe]
