@@ -58,6 +58,12 @@ let relative = vecmax(ratio[4, 119])
 let absolute = vecmax(offset[0, 3])
 set relative_pos = "$&relative"
 set absolute_pos = "$&absolute"
+let pos_0p5 = i(vmeas)[4]
+let pos_3 = i(vmeas)[29]
+let pos_9 = i(vmeas)[89]
+set pos_0p5 = "$&pos_0p5"
+set pos_3 = "$&pos_3"
+set pos_9 = "$&pos_9"
 
 dc isig -0.1u -12u -0.1u
 let level = (vector(length(i(vmeas))) + 1) * 0.1u
@@ -66,10 +72,18 @@ let offset = abs(i(vmeas) - level)
 let relative = vecmax(ratio[4, 119])
 let absolute = vecmax(offset[0, 3])
 
+* sign asymmetry, |IABS(+I)| / |IABS(-I)| - 1
+let asym_0p5_pct = (abs($pos_0p5) / abs(i(vmeas)[4]) - 1) * 100
+let asym_3_pct = (abs($pos_3) / abs(i(vmeas)[29]) - 1) * 100
+let asym_9_pct = (abs($pos_9) / abs(i(vmeas)[89]) - 1) * 100
+
 let error_pct = max(relative, $relative_pos)
 let error_small_na = max(max(absolute, $absolute_pos), $small_tran) * 1e9
 echo "zero_na = $zero_na"
 echo "error_pct = $&error_pct"
 echo "error_small_na = $&error_small_na"
+echo "asym_0p5_pct = $&asym_0p5_pct"
+echo "asym_3_pct = $&asym_3_pct"
+echo "asym_9_pct = $&asym_9_pct"
 .endc
 .end
