@@ -17,8 +17,8 @@
 XA1    sense  IIN    VSS    rppd         w=0.5u   l=2u                                                           $ series pick-off, so one terminal opens the whole loop
 
 * local bias
-XQP0   nq     PBA    qp1    VDD  sg13_lv_pmos w=1u l=10u ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ about 30 nA, two in series
-XQP1   qp1    PBA    VDD    VDD  sg13_lv_pmos w=1u l=10u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XQP0   nq     PBA    qp1    VDD  sg13_lv_pmos w=1u     l=10u         ad=0.34p as=0.34p pd=2.68u ps=2.68u         $ about 30 nA, two in series
+XQP1   qp1    PBA    VDD    VDD  sg13_lv_pmos w=1u     l=10u         ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XQN    nq     nq     VSS    VSS  sg13_lv_nmos w=1u     l=4u          ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * level shifters, VREF and IIN each moved down by one VGS and one VSG
@@ -52,26 +52,28 @@ XFP    GN     VBP    GP     VDD  sg13_lv_pmos w=4u     l=1u          ad=1.36p as
 * replica stacks
 * Product law: idle per output unit is I_rep^2 / (4 I_float), about 0.16 nA (N)
 * and 0.25 nA (P) here, with I_rep near 1 nA from the long PBA copies.
-XIRN0  VBN    PBA    irn1   VDD  sg13_lv_pmos w=0.15u l=10u ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ about 1 nA, nine in series
-XIRN1  irn1   PBA    irn2   VDD  sg13_lv_pmos w=0.15u l=10u ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XIRN2  irn2   PBA    irn3   VDD  sg13_lv_pmos w=0.15u l=10u ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XIRN3  irn3   PBA    irn4   VDD  sg13_lv_pmos w=0.15u l=10u ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XIRN4  irn4   PBA    irn5   VDD  sg13_lv_pmos w=0.15u l=10u ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XIRN5  irn5   PBA    irn6   VDD  sg13_lv_pmos w=0.15u l=10u ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XIRN6  irn6   PBA    irn7   VDD  sg13_lv_pmos w=0.15u l=10u ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XIRN7  irn7   PBA    irn8   VDD  sg13_lv_pmos w=0.15u l=10u ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XIRN8  irn8   PBA    VDD    VDD  sg13_lv_pmos w=0.15u l=10u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XIRN0  VBN    PBA    irn1   irn1 sg13_lv_pmos w=0.15u  l=10u         ad=0.051p as=0.051p pd=0.98u ps=0.98u       $ about 1 nA; ten in series, each in its own well
+XIRN1  irn1   PBA    irn2   irn2 sg13_lv_pmos w=0.15u  l=10u         ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XIRN2  irn2   PBA    irn3   irn3 sg13_lv_pmos w=0.15u  l=10u         ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XIRN3  irn3   PBA    irn4   irn4 sg13_lv_pmos w=0.15u  l=10u         ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XIRN4  irn4   PBA    irn5   irn5 sg13_lv_pmos w=0.15u  l=10u         ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XIRN5  irn5   PBA    irn6   irn6 sg13_lv_pmos w=0.15u  l=10u         ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XIRN6  irn6   PBA    irn7   irn7 sg13_lv_pmos w=0.15u  l=10u         ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XIRN7  irn7   PBA    irn8   irn8 sg13_lv_pmos w=0.15u  l=10u         ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XIRN8  irn8   PBA    irn9   irn9 sg13_lv_pmos w=0.15u  l=10u         ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XIRN9  irn9   PBA    VDD    VDD  sg13_lv_pmos w=0.15u  l=10u         ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XRFN   VBN    VBN    rn     VSS  sg13_lv_nmos w=8u     l=1u          ad=2.72p as=2.72p pd=16.68u ps=16.68u       $ 4x the floating device
 XRN    rn     rn     VSS    VSS  sg13_lv_nmos w=1u     l=0.13u       ad=0.34p as=0.34p pd=2.68u ps=2.68u         $ one output unit
-XIRQ0  rq     PBA    irq1   VDD  sg13_lv_pmos w=0.15u l=10u ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ about 1 nA, nine in series
-XIRQ1  irq1   PBA    irq2   VDD  sg13_lv_pmos w=0.15u l=10u ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XIRQ2  irq2   PBA    irq3   VDD  sg13_lv_pmos w=0.15u l=10u ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XIRQ3  irq3   PBA    irq4   VDD  sg13_lv_pmos w=0.15u l=10u ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XIRQ4  irq4   PBA    irq5   VDD  sg13_lv_pmos w=0.15u l=10u ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XIRQ5  irq5   PBA    irq6   VDD  sg13_lv_pmos w=0.15u l=10u ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XIRQ6  irq6   PBA    irq7   VDD  sg13_lv_pmos w=0.15u l=10u ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XIRQ7  irq7   PBA    irq8   VDD  sg13_lv_pmos w=0.15u l=10u ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XIRQ8  irq8   PBA    VDD    VDD  sg13_lv_pmos w=0.15u l=10u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XIRQ0  rq     PBA    irq1   irq1 sg13_lv_pmos w=0.15u  l=10u         ad=0.051p as=0.051p pd=0.98u ps=0.98u       $ about 1 nA; ten in series, each in its own well
+XIRQ1  irq1   PBA    irq2   irq2 sg13_lv_pmos w=0.15u  l=10u         ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XIRQ2  irq2   PBA    irq3   irq3 sg13_lv_pmos w=0.15u  l=10u         ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XIRQ3  irq3   PBA    irq4   irq4 sg13_lv_pmos w=0.15u  l=10u         ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XIRQ4  irq4   PBA    irq5   irq5 sg13_lv_pmos w=0.15u  l=10u         ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XIRQ5  irq5   PBA    irq6   irq6 sg13_lv_pmos w=0.15u  l=10u         ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XIRQ6  irq6   PBA    irq7   irq7 sg13_lv_pmos w=0.15u  l=10u         ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XIRQ7  irq7   PBA    irq8   irq8 sg13_lv_pmos w=0.15u  l=10u         ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XIRQ8  irq8   PBA    irq9   irq9 sg13_lv_pmos w=0.15u  l=10u         ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XIRQ9  irq9   PBA    VDD    VDD  sg13_lv_pmos w=0.15u  l=10u         ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XRQ    rq     rq     VSS    VSS  sg13_lv_nmos w=1u     l=4u          ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XIRP   VBP    rq     VSS    VSS  sg13_lv_nmos w=1.4u   l=4u          ad=0.476p as=0.476p pd=3.48u ps=3.48u       $ about 2 nA, sets the P idle
 XRFP   VBP    VBP    rp     VDD  sg13_lv_pmos w=16u    l=1u          ad=5.44p as=5.44p pd=32.68u ps=32.68u       $ 4x the floating device
@@ -81,12 +83,12 @@ XRP    rp     rp     VDD    VDD  sg13_lv_pmos w=2u     l=0.5u        ad=0.68p as
 * Until NBA comes up, off is high and both output gates are held in their off
 * state. Without it GP lags the supply ramp and both outputs conduct when the
 * cascode gates arrive.
-XOP0   off    VSS    op1    VDD  sg13_lv_pmos w=0.15u l=10u ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ weak pull-up, about 0.1 uA, six in series
-XOP1   op1    VSS    op2    VDD  sg13_lv_pmos w=0.15u l=10u ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XOP2   op2    VSS    op3    VDD  sg13_lv_pmos w=0.15u l=10u ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XOP3   op3    VSS    op4    VDD  sg13_lv_pmos w=0.15u l=10u ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XOP4   op4    VSS    op5    VDD  sg13_lv_pmos w=0.15u l=10u ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XOP5   op5    VSS    VDD    VDD  sg13_lv_pmos w=0.15u l=10u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XOP0   off    VSS    op1    VDD  sg13_lv_pmos w=0.15u  l=10u         ad=0.051p as=0.051p pd=0.98u ps=0.98u       $ weak pull-up, about 0.1 uA, six in series
+XOP1   op1    VSS    op2    VDD  sg13_lv_pmos w=0.15u  l=10u         ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XOP2   op2    VSS    op3    VDD  sg13_lv_pmos w=0.15u  l=10u         ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XOP3   op3    VSS    op4    VDD  sg13_lv_pmos w=0.15u  l=10u         ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XOP4   op4    VSS    op5    VDD  sg13_lv_pmos w=0.15u  l=10u         ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XOP5   op5    VSS    VDD    VDD  sg13_lv_pmos w=0.15u  l=10u         ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XON    off    NBA    VSS    VSS  sg13_lv_nmos w=1u     l=1u          ad=0.34p as=0.34p pd=2.68u ps=2.68u         $ overrides it once the bias runs
 XOIN   offb   off    VSS    VSS  sg13_lv_nmos w=0.3u   l=0.5u        ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XOIP   offb   off    VDD    VDD  sg13_lv_pmos w=0.3u   l=0.5u        ad=0.102p as=0.102p pd=1.28u ps=1.28u
