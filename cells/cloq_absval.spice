@@ -52,7 +52,7 @@ XFP    GN     VBP    GP     VDD  sg13_lv_pmos w=4u     l=1u          ad=1.36p as
 * replica stacks
 * Product law: idle per output unit is I_rep^2 / (4 I_float), about 0.16 nA (N)
 * and 0.25 nA (P) here, with I_rep near 1 nA from the long PBA copies.
-XIRN0  VBN    PBA    irn1   irn1 sg13_lv_pmos w=0.15u  l=10u         ad=0.051p as=0.051p pd=0.98u ps=0.98u       $ about 1 nA; ten in series, each in its own well
+XIRN0  VBN    PBA    irn1   irn1 sg13_lv_pmos w=0.15u  l=10u         ad=0.051p as=0.051p pd=0.98u ps=0.98u       $ about 1.2 nA, nine in series, each in its own well
 XIRN1  irn1   PBA    irn2   irn2 sg13_lv_pmos w=0.15u  l=10u         ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XIRN2  irn2   PBA    irn3   irn3 sg13_lv_pmos w=0.15u  l=10u         ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XIRN3  irn3   PBA    irn4   irn4 sg13_lv_pmos w=0.15u  l=10u         ad=0.051p as=0.051p pd=0.98u ps=0.98u
@@ -60,11 +60,10 @@ XIRN4  irn4   PBA    irn5   irn5 sg13_lv_pmos w=0.15u  l=10u         ad=0.051p a
 XIRN5  irn5   PBA    irn6   irn6 sg13_lv_pmos w=0.15u  l=10u         ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XIRN6  irn6   PBA    irn7   irn7 sg13_lv_pmos w=0.15u  l=10u         ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XIRN7  irn7   PBA    irn8   irn8 sg13_lv_pmos w=0.15u  l=10u         ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XIRN8  irn8   PBA    irn9   irn9 sg13_lv_pmos w=0.15u  l=10u         ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XIRN9  irn9   PBA    VDD    VDD  sg13_lv_pmos w=0.15u  l=10u         ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XIRN8  irn8   PBA    VDD    VDD  sg13_lv_pmos w=0.15u  l=10u         ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XRFN   VBN    VBN    rn     VSS  sg13_lv_nmos w=8u     l=1u          ad=2.72p as=2.72p pd=16.68u ps=16.68u       $ 4x the floating device
 XRN    rn     rn     VSS    VSS  sg13_lv_nmos w=1u     l=0.13u       ad=0.34p as=0.34p pd=2.68u ps=2.68u         $ one output unit
-XIRQ0  rq     PBA    irq1   irq1 sg13_lv_pmos w=0.15u  l=10u         ad=0.051p as=0.051p pd=0.98u ps=0.98u       $ about 1 nA; ten in series, each in its own well
+XIRQ0  rq     PBA    irq1   irq1 sg13_lv_pmos w=0.15u  l=10u         ad=0.051p as=0.051p pd=0.98u ps=0.98u       $ about 1.2 nA, nine in series, each in its own well
 XIRQ1  irq1   PBA    irq2   irq2 sg13_lv_pmos w=0.15u  l=10u         ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XIRQ2  irq2   PBA    irq3   irq3 sg13_lv_pmos w=0.15u  l=10u         ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XIRQ3  irq3   PBA    irq4   irq4 sg13_lv_pmos w=0.15u  l=10u         ad=0.051p as=0.051p pd=0.98u ps=0.98u
@@ -72,8 +71,7 @@ XIRQ4  irq4   PBA    irq5   irq5 sg13_lv_pmos w=0.15u  l=10u         ad=0.051p a
 XIRQ5  irq5   PBA    irq6   irq6 sg13_lv_pmos w=0.15u  l=10u         ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XIRQ6  irq6   PBA    irq7   irq7 sg13_lv_pmos w=0.15u  l=10u         ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XIRQ7  irq7   PBA    irq8   irq8 sg13_lv_pmos w=0.15u  l=10u         ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XIRQ8  irq8   PBA    irq9   irq9 sg13_lv_pmos w=0.15u  l=10u         ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XIRQ9  irq9   PBA    VDD    VDD  sg13_lv_pmos w=0.15u  l=10u         ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XIRQ8  irq8   PBA    VDD    VDD  sg13_lv_pmos w=0.15u  l=10u         ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XRQ    rq     rq     VSS    VSS  sg13_lv_nmos w=1u     l=4u          ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XIRP   VBP    rq     VSS    VSS  sg13_lv_nmos w=1.4u   l=4u          ad=0.476p as=0.476p pd=3.48u ps=3.48u       $ about 2 nA, sets the P idle
 XRFP   VBP    VBP    rp     VDD  sg13_lv_pmos w=16u    l=1u          ad=5.44p as=5.44p pd=32.68u ps=32.68u       $ 4x the floating device
@@ -193,7 +191,7 @@ XI3P   SIGN   s2     VDD    VDD  sg13_lv_pmos w=1u     l=0.13u       ad=0.34p as
 * path (a right-half-plane zero at 50 nA and idle) is gone. The follower
 * bias sets the margin at 12 uA.
 XVF    VDD    sense  xf     VSS  sg13_lv_nmos w=8u     l=1u          ad=2.72p as=2.72p pd=16.68u ps=16.68u
-XVS    xf     nq     VSS    VSS  sg13_lv_nmos w=40u    l=4u          ad=13.6p as=13.6p pd=80.68u ps=80.68u       $ about 7 uA, the 1u diode is narrow
+XVS    xf     NBA    VSS    VSS  sg13_lv_nmos w=20u    l=1u    ng=4  ad=4.25p as=4.25p pd=26.7u ps=26.7u           $ about 10 uA from NBA: 48 degrees or more at +12 uA
 XCMP   xf     GP     cap_cmim     w=14u    l=14u
 XCMN   xf     GN     cap_cmim     w=14u    l=14u
 
