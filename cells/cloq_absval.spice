@@ -192,8 +192,8 @@ XI3P   SIGN   s2     VDD    VDD  sg13_lv_pmos w=1u     l=0.13u       ad=0.34p as
 * bias sets the margin at 12 uA.
 XVF    VDD    sense  xf     VSS  sg13_lv_nmos w=16u    l=1u    ng=2  ad=4.08p as=4.08p pd=25u ps=25u               $ wide for gm at +12 uA, fast_hot
 XVS    xf     nq     VSS    VSS  sg13_lv_nmos w=40u    l=4u          ad=13.6p as=13.6p pd=80.68u ps=80.68u       $ about 7 uA, the 1u diode is narrow
-XCMP   xf     GP     cap_cmim     w=12u    l=12u
-XCMN   xf     GN     cap_cmim     w=12u    l=12u
+XCMP   xf     GP     cap_cmim     w=14u    l=14u
+XCMN   xf     GN     cap_cmim     w=14u    l=14u
 
 * wire estimates
 CINPUT IIN    VSS    50f
