@@ -238,7 +238,7 @@ Fix
 
 What failed
   With the N output units at 34/10 um (the area that the sign asymmetry
-  needs), 300 to 470 nA flowed into the fan-out at zero input at fast_hot,
+  needs), 470 to 620 nA flowed into the fan-out at zero input at fast_hot,
   and the N replica diode ran at 0.4 mV of VDS (scratch DC deck of
   ``cloq_bias``, ``cloq_absval`` and ``cloq_fanout``, fast_hot,
   schematic). The same class of leak gives the 61 nA at zero input of the
