@@ -51,7 +51,7 @@ XFP    GN     VBP    GP     VDD  sg13_lv_pmos w=4u     l=1u          ad=1.36p as
 
 * replica stacks
 * Product law: idle per output unit is I_rep^2 / (4 I_float), about 0.16 nA (N)
-* and 0.25 nA (P) here, with I_rep near 1 nA from the long PBA copies.
+* and 0.25 nA (P) here, with I_rep near 1 nA from the stacked PBA copies.
 XIRN0  VBN    PBA    irn1   irn1 sg13_lv_pmos w=0.15u  l=10u         ad=0.051p as=0.051p pd=0.98u ps=0.98u       $ about 1.2 nA, nine in series, each in its own well
 XIRN1  irn1   PBA    irn2   irn2 sg13_lv_pmos w=0.15u  l=10u         ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XIRN2  irn2   PBA    irn3   irn3 sg13_lv_pmos w=0.15u  l=10u         ad=0.051p as=0.051p pd=0.98u ps=0.98u
