@@ -14,7 +14,7 @@
 * step. The balance point is set by symmetry, not by device thresholds.
 
 * input node
-XA1    sense  IIN    VSS    rppd         w=0.5u   l=2u                                                           $ series pick-off, so one terminal opens the whole loop
+XA1    sense  IIN    VSS    rppd         w=0.5u   l=2u                                                           $ series pick-off of IIN
 
 * local bias
 XQP0   nq     PBA    qp1    VDD  sg13_lv_pmos w=1u     l=10u         ad=0.34p as=0.34p pd=2.68u ps=2.68u         $ about 30 nA, two in series
