@@ -657,3 +657,39 @@ Fix
   The follower XVF is doubled to 16/1 um in two fingers, with XVS on nq
   and the Miller capacitors unchanged: 46.4 degrees at +12 uA at fast_hot
   (stability bench, schematic), and the slow_cold sign run completes.
+
+32. Trim search too slow on the transistors
+===========================================
+
+What failed
+  The thresholds bench searched both signs as ten operating points, five
+  per sign, then swept the trip windows. On the whole macro with its
+  extracted core every operating point took about 12 s of gmin stepping,
+  and so did every change of trim code inside a DC sweep, even with the
+  trim pins ramped in 0.3 V steps (scratch decks, typical, extracted
+  core). The search alone took 147 s of CPU against the 60 s planned for
+  the whole bench.
+
+Cause
+  A trim code change switches DAC branches through the kit's buffer and
+  switch devices, and Newton does not converge from the previous solution
+  within its iteration limit. A .nodeset from the previous trial, KLU and
+  raised iteration limits did not avoid the gmin stepping. Points of a DC
+  sweep that only move the input cost 0.02 to 0.1 s each.
+
+Fix
+  The bench no longer steps the code. One sweep at code 16, 27 C and
+  1.2 V passes threshold 4 of each sign, and a 0 V probe in series with
+  fan-out output 4 gives that trip as the branch current (just above the
+  trip) over the copy ratio (just below it). The rule of cloq_trim is then
+  applied to the codes of the DAC law, T4(c) = T4(16) x (0.84 + 0.01 c),
+  which holds to the DAC's unit error, below the search's own resolution.
+  At typical it finds codes 18 and 17, as the ten operating points did
+  (thresholds bench, typical, schematic core). With the extracted core the
+  bench takes about 110 s of CPU: four gmin steppings (one start and one
+  change of sign in each of its two sweeps) and 470 points, 400 of them in
+  the trip windows, which reach 20% from each threshold so that every
+  mismatch sample prints a trip. That is 70 points more than the plan's
+  400 and about 50 s over its 60 s, which the CI total carries. The
+  untrimmed trips are the trimmed ones scaled by the DAC law, not a second
+  sweep, because the code change alone would cost as much as 120 points.

@@ -4,12 +4,13 @@
 package require Tcl 8.6
 
 # A trimmed window steps 0.5% within 3% of its centre, so a trip there is
-# good to 0.25%, and reaches out to 9.5% in three coarser steps, where a trip
-# is still printed, to 1.5%, but already fails the 4% limit.
+# good to 0.25%, and reaches out to 20% in coarser steps, so that every
+# mismatch sample still prints a trip, good to 3% at the far end, where it
+# already fails the 4% limit.
 namespace eval sweep {
   variable inner_span 0.03
   variable inner_step 0.005
-  variable outer      {0.045 0.065 0.095}
+  variable outer      {0.045 0.065 0.095 0.14 0.2}
 }
 
 # Relative steps of one window, from its low edge to its high edge. With no
@@ -43,11 +44,12 @@ proc sweep::window_factors {{span ""} {step ""} {outer_offsets ""}} {
   return $factors
 }
 
-# centres: signed window centres in uA, visited in the order given, each
-# window from its smallest magnitude to its largest. Between two windows of
-# one sign the sweep adds filling points no more than 4% apart, because a
-# large jump between DC points falls back to a slow operating point. Returns
-# the currents in A and each window's index range.
+# centres: signed window centres in uA, grouped by sign in the order given.
+# The windows of one sign merge into one run of rising magnitude, where
+# windows overlap, and between windows the sweep adds filling points no
+# more than 4% apart, because a large jump between DC points, or a step
+# back, falls back to a slow operating point. Returns the currents in A and
+# each window's index range, which may hold points of a neighbour.
 proc sweep::window_currents {centres {factors ""}} {
   if {[llength $centres] == 0} {
     error "no window centres"
@@ -55,25 +57,62 @@ proc sweep::window_currents {centres {factors ""}} {
   if {$factors eq ""} {
     set factors [window_factors]
   }
-  set currents {}
-  set ranges {}
-  set last_ua 0.0
   foreach centre $centres {
     if {![string is double -strict $centre] || $centre == 0} {
       error "bad window centre: $centre"
     }
-    set first_ua [expr {$centre * [lindex $factors 0]}]
-    if {$last_ua * $first_ua > 0} {
-      for {set value [expr {$last_ua * 1.04}]} {abs($value) < abs($first_ua)} {set value [expr {$value * 1.04}]} {
-        lappend currents [expr {$value * 1e-6}]
+  }
+
+  # groups of one sign
+  set groups {}
+  set group {}
+  foreach centre $centres {
+    if {[llength $group] && ($centre > 0) != ([lindex $group 0] > 0)} {
+      lappend groups $group
+      set group {}
+    }
+    lappend group $centre
+  }
+  lappend groups $group
+
+  set currents {}
+  set ranges {}
+  foreach group $groups {
+    set sign [expr {[lindex $group 0] > 0 ? 1.0 : -1.0}]
+    set magnitudes {}
+    foreach centre $group {
+      foreach factor $factors {
+        lappend magnitudes [expr {abs($centre) * $factor}]
       }
     }
-    set first [llength $currents]
-    foreach factor $factors {
-      lappend currents [expr {$centre * $factor * 1e-6}]
+    set magnitudes [lsort -real -unique $magnitudes]
+    set filled [lindex $magnitudes 0]
+    foreach value [lrange $magnitudes 1 end] {
+      for {set fill [expr {[lindex $filled end] * 1.04}]} {$fill < $value / 1.0001} {set fill [expr {$fill * 1.04}]} {
+        lappend filled $fill
+      }
+      lappend filled $value
     }
-    lappend ranges [list $first [expr {[llength $currents] - 1}]]
-    set last_ua [expr {[lindex $currents end] * 1e6}]
+    set offset [llength $currents]
+    foreach value $filled {
+      lappend currents [expr {$sign * $value * 1e-6}]
+    }
+    foreach centre $group {
+      set low [expr {abs($centre) * [lindex $factors 0] * (1 - 1e-9)}]
+      set high [expr {abs($centre) * [lindex $factors end] * (1 + 1e-9)}]
+      set first -1
+      set last -1
+      for {set i 0} {$i < [llength $filled]} {incr i} {
+        set value [lindex $filled $i]
+        if {$value >= $low && $first < 0} {
+          set first $i
+        }
+        if {$value <= $high} {
+          set last $i
+        }
+      }
+      lappend ranges [list [expr {$first + $offset}] [expr {$last + $offset}]]
+    }
   }
   return [list $currents $ranges]
 }
