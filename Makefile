@@ -43,9 +43,10 @@ core: layout
 
 # crossed corners, outside CI; figures go to records/crossed_corners.rst
 crossings: rtl layout
-	for bench in absval sign thresholds; do \
+	for bench in absval thresholds; do \
 	  $(SIGNOFF) sim $(CROSSINGS) $$bench --samples 0 | tee build/crossings.$$bench.log; \
 	done
+	$(SIGNOFF) sim signoff/crossings/cloq_core_crossings.toml core | tee build/crossings.core.log
 
 unit: rtl
 	tclsh tests/run.tcl --unit
