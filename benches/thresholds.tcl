@@ -33,8 +33,11 @@ proc sweep_deck {vdd code half currents} {
   ] \n]
 }
 
-# ABOVE_Nk falls as the magnitude passes threshold k
+# ABOVE_Nk falls as the magnitude passes threshold k. A trip beyond the
+# window is taken at the window's edge and counted as outside, so that the
+# error printed is a bound that already fails the limit.
 proc window_trip {rows currents range k vdd} {
+  global outside
   lassign $range first last
   set xs {}
   set ys {}
@@ -46,7 +49,16 @@ proc window_trip {rows currents range k vdd} {
     lappend xs [expr {abs([lindex $currents $i]) * 1e6}]
     lappend ys [lindex $row [expr {2 * $k - 1}]]
   }
-  return [measure::crossing $xs $ys [expr {$vdd / 2.0}] fall]
+  set level [expr {$vdd / 2.0}]
+  if {[lindex $ys 0] < $level} {
+    incr outside
+    return [lindex $xs 0]
+  }
+  if {[lindex $ys end] > $level} {
+    incr outside
+    return [lindex $xs end]
+  }
+  return [measure::crossing $xs $ys $level fall]
 }
 
 set vdd [spice::corner_vdd]
@@ -60,6 +72,7 @@ if {[llength $rows] != [llength $currents]} {
 }
 
 set trimmed {}
+set outside 0
 set index 0
 foreach range $ranges {
   lappend trimmed [window_trip $rows $currents $range [expr {$index % 7 + 1}] $vdd]
@@ -91,5 +104,6 @@ puts "code_neg = $code_neg"
 puts "trim_code = $code"
 puts "trim_half = $half"
 puts "sweep_points = [llength $currents]"
+puts "trips_outside_windows = $outside"
 puts [format "error_pct = %.4f" [measure::worst_error_pct $trimmed $nominal]]
 puts [format "untrimmed_error_pct = %.4f" [measure::worst_error_pct $untrimmed $nominal]]
