@@ -32,7 +32,7 @@ $(LAYOUT): layout/cloq_core.tcl
 
 # layout picture, committed
 doc/cloq_core_layout.png: $(LAYOUT) layout/cloq_core_png.py
-	$(PYTHON_EXE) layout/cloq_core_png.py $(LAYOUT) $@
+	$(PYTHON_EXE) layout/cloq_core_png.py
 
 # one bench at one corner
 $(BENCHES): rtl layout

@@ -4,10 +4,12 @@ Design review
 
 The plan of cloq was reviewed before design work by readers who had only
 the specification and the plan, and each failing case they could show was
-fixed in the plan. A second reading later added three cases (R1 to R3). The
-table below keeps every case with its fix and the test or run that covers
-it. Results are from the schematic, in the ``signoff run`` whose table is in
-the README, unless a scratch deck is named.
+fixed in the plan. A second reading later added three cases (R1 to R3), and
+a review of the first cut added DR9 to DR22. The table below keeps every
+case with its fix and the test or run that covers it. Results of DR1 to R3
+are from the first cut's run on the schematic; results of DR9 to DR22 are
+from the full ``signoff run`` whose table is in the README, with the core
+extracted from its layout, unless a scratch deck is named.
 
 .. list-table::
    :header-rows: 1
@@ -111,3 +113,129 @@ the README, unless a scratch deck is named.
        sets HALF with the code (DONE rises).
      - ``tests/trim.test`` (restart, load during a search, load over start,
        reset; passed). The logic bench around the model comes later.
+   * - DR9
+     - Mismatch samples put every negative trip at 0.85 or 1.1 times its
+       nominal while the positive trips hold: the conveyor's small output
+       units and fold mismatch by about 12% sigma, and the search on
+       +3.0 uA never sees it.
+     - high
+     - Search on both signs with the code held midway (done). Sizing the
+       three ratios for 0.38% sigma reached 0.6 to 1.1% in a scratch deck
+       but left the 50 nA points unsettled, so it was not landed
+       (records/threshold_error.rst, attempt 3 and analysis).
+     - thresholds bench, 20 samples at each corner: 1.2% to 18.4%, and
+       three samples beyond the 20% windows (open, listed). The absval
+       bench prints the asymmetry: 0.73, 1.02 and 0.92% at 0.5, 3 and
+       9 uA at typical, sigma 13.8, 12.4 and 10.3% over 20 samples.
+   * - DR10
+     - 56.6 nA into the fan-out at zero input at fast_hot.
+     - high
+     - Found: N units with L of 1 um or more conduct 10 to 30 nA per
+       square at zero VGS at 85 C (design log 26). Not fixed.
+     - absval bench: 60.9 nA at fast_hot, 4.0 and 3.3 nA at typical and
+       slow_cold (open, listed); crossed corners in
+       records/crossed_corners.rst.
+   * - DR11
+     - The conveyor's return ratio reads -180 degrees at low frequency at
+       -0.5 and plus and minus 12 uA, yet a margin was printed.
+     - high
+     - The margin measurement fails every loop it cannot judge. The
+       inverted reading came from the break: a second path from IIN
+       through the source and the bench's VREF node stayed closed. The
+       conveyor is now split at its output, and reads near 0 degrees at
+       low frequency.
+     - ``tests/measure.test`` and ``tests/loop.test`` (inverted loop,
+       right-half-plane pole, breaks by name and by rule; passed);
+       stability bench: conveyor 50.5, 51.6 and 48.2 degrees at +12 uA.
+       The sign runs with 12 uA steps complete at every corner.
+   * - DR12
+     - The ladder buffer was opened at the gate of a diode-connected
+       device, whose drain kept the loop closed.
+     - medium
+     - The buffer is split at its output (XAM and XAO drains against every
+       gate on G); in the flat extracted core the same break is made by
+       rule.
+     - stability bench: buffer 84.4 degrees or more, reference 74.7
+       degrees or more, every corner. The decision bench prints the gate
+       line's kick on the 9.9 uA steps (15 to 45 mV, back within 1 mV in
+       2.4 to 3.1 us, schematic).
+   * - DR13
+     - 2.17 us on the 0.55 uA steps at typical; IABS falls near 0 V at
+       idle and must be lifted into 2 pF.
+     - high
+     - Fan-out follower at about 25 uA plus seven times IABS, 1.2 pF on
+       IABS.
+     - decision bench: 1.75 us at typical and 1.46 us at fast_hot; both
+       0.55 uA steps undecided at slow_cold, where the conveyor settles
+       IIN slowly (open, listed).
+   * - DR14
+     - At slow_cold the sign and ramp runs stopped with a time step too
+       small after large steps, and wrong codes followed sign reversals.
+     - high
+     - Cause found: the class-AB branches idle near 11 nA at slow_cold,
+       and GN can only rise through XFP (design log 29). The runs now
+       complete; the drive that fixes the decisions doubles the idle and
+       was not landed.
+     - sign bench: 2 wrong signs at slow_cold; system bench: 7 wrong codes
+       at slow_cold, none at typical or fast_hot (open, listed).
+   * - DR15
+     - absval error 4.8% at slow_cold, the fold out of saturation at
+       12 uA and 1.08 V.
+     - medium
+     - The fan-out input sits lower at 12 uA; the fold was widened in a
+       scratch deck (3.7%). IABS at 0.86 V still leaves too little for
+       the P copy and fold.
+     - absval bench: 3.88% at slow_cold (open, listed).
+   * - DR16
+     - One CI run took about 400 CPU minutes, over 200 in the thresholds
+       bench's 60 mismatch runs.
+     - high
+     - The thresholds bench no longer steps the trim code (design log 32):
+       470 DC points and four gmin steppings, about 110 s a run on the
+       extracted core.
+     - CPU total of ``make test`` in the README: about 250 CPU minutes,
+       still over the 150 planned (open, listed as ci_cpu_budget).
+   * - DR17
+     - IMASTER joined NB through a 1 mOhm ideal resistor.
+     - low
+     - A wire: IMASTER is the master gate line.
+     - netlist reading of ``cells/cloq_bias.spice``.
+   * - DR18
+     - With the search on +3.0 uA only, the negative thresholds carry the
+       whole asymmetry.
+     - high
+     - Each START searches on the sign that SIGN shows; once both signs
+       have a code, 2 x TRIM + HALF = code+ + code- + 1.
+     - ``tests/trim.test`` (both orders over gain errors and asymmetries,
+       a repeated sign, LOAD during either search, reset; passed); system
+       bench run A finds 18 and HALF clear at every corner; thresholds
+       bench prints both codes.
+   * - DR19
+     - Conveyor devices at gm/Id 12 need 0.5 to 0.63 V per output stack
+       at 12 uA.
+     - medium
+     - Option not taken; the units stay in weak inversion.
+     - absval bench at slow_cold (3.88%, open) and at ff, 1.08 V, 85 C in
+       records/crossed_corners.rst.
+   * - DR20
+     - START after LOAD must clear DONE, or a mid-search TRIM looks valid.
+     - medium
+     - START clears DONE and HALF; a START after DONE begins a new
+       calibration with both codes forgotten.
+     - ``tests/trim.test``: DONE low during a search after LOAD, and one
+       search after LOAD leaves DONE low (passed).
+   * - DR21
+     - Ladder, DAC, fan-out and bias devices longer than the model's
+       fitted 10 um.
+     - low
+     - Series stacks of instances: ladder units 2 x 6 um, DAC fine units
+       2 x 6 um, fan-out 2 x 10 um, conveyor sources up to nine 10 um
+       devices in series.
+     - netlist reading; thresholds bench at typical (1.25%).
+   * - DR22
+     - A crossing kept as a CI row, or a fault aimed at a row with
+       samples, would break the CPU budget.
+     - medium
+     - The crossings run outside CI (``make crossings``); both circuit
+       faults aim at rows without samples.
+     - records/crossed_corners.rst; CPU total in the README.

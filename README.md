@@ -22,69 +22,117 @@ sg13_lv MOS, over -20 to 85 C.
                                           +----------------+-------------------+
                                                            | ABOVE_N[7:1]
                                               [ cloq_encoder ] -- CODE[2:0]
-                                                           | CODE[2]
-            CLK RST_N START LOAD LOAD_CODE --[ cloq_trim ]-- TRIM[4:0], HALF, DONE
+                                                           | CODE[2], SIGN
+ CLK RST_N START LOAD LOAD_CODE LOAD_HALF --[ cloq_trim ]-- TRIM[4:0], HALF, DONE
 ```
 
-A class-AB current conveyor holds IIN at VREF and rectifies the current; a
-cascoded NMOS mirror copies the magnitude seven times; each copy meets one
-branch of a trimmed PMOS unit ladder on a summing node that drives an
-inverter pair; kit cells encode the thermometer bits. `rtl/cloq_trim.sv`
-trims the ladder once, at 3.0 uA and 27 C, by successive approximation, and
-shows the code it found on TRIM[4:0] while DONE is high, so that it can be
-stored and applied later through LOAD.
+A class-AB current conveyor holds IIN at VREF and rectifies the current. A
+cascoded NMOS mirror copies the magnitude seven times, and each copy meets
+one branch of a trimmed PMOS unit ladder on a summing node that drives an
+inverter pair. Kit cells encode the thermometer bits. `rtl/cloq_trim.sv`
+trims the ladder once at 27 C, by successive approximation on each sign of
+the 3.0 uA threshold, and holds the code midway between the two. The core
+(ladder and comparators) is drawn in Magic by `layout/cloq_core.tcl`.
 
-## Results
+## 1 Results
 
-The table below holds each row of the specification against the figures
-of one full `signoff run` of this revision, on the schematic with estimated
-wire loads (no block is drawn yet). Every row marked open stands in
-`signoff/pending` with its reason; the last full run ended SIGNOFF OPEN.
+The table below holds each row of the specification against the figures of
+the full `signoff run` of this revision made by `.ci/run` in a clean clone.
+The conveyor, fan-out, bias and encoder are simulated as schematics with
+estimated wire loads, and the core from its extracted layout. Every row
+marked open stands in `signoff/pending` with its reason. `signoff run` ended
+SIGNOFF OPEN on `signoff/cloq.toml` and SIGNOFF PASS on
+`signoff/cloq_core.toml`.
 
 | Row | Limit | typical | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
-| Absolute-value error, 0.5 to 12 uA | 2% | 1.06% | 4.81% | 7.23% | open |
-| Absolute-value error below 0.5 uA | 10 nA | 3.9 nA | 4.9 nA | 56.6 nA | open |
-| Wrong signs from 50 nA up | 0 | 0 | not measured | 0 | open |
-| Smallest loop phase margin | 45 deg | 45.6 | 47.0 | 43.3 | open |
-| Threshold error after trim | 4% | 1.4% | 3.4% | 7.0% | open |
-| Threshold error after trim, 20 mismatch samples | 4% | 18% or more | 18% or more | 18% or more | open |
-| Threshold error before trim, mismatch (printed) | none | 29.9% | 24.7% | 29.9% | stretch |
-| Decision time, step to 1.1 x each threshold | 2 us | 2.17 us | 4 us or more | 2.05 us | open |
+| Absolute-value error, 0.5 to 12 uA | 2% | 1.10% | 3.88% | 8.06% | open |
+| Absolute-value error below 0.5 uA | 10 nA | 4.0 nA | 3.3 nA | 60.9 nA | open |
+| Wrong signs from 50 nA up | 0 | 0 | 2 | 0 | open |
+| Smallest loop phase margin | 45 deg | -70.3 | -70.1 | -71.0 | open |
+| Threshold error after trim | 4% | 1.25% | 3.75% | 10.0% | open |
+| Threshold error after trim, 20 mismatch samples | 4% | up to 18.4% | 20% or more | up to 18.4% | open |
+| Threshold error before trim (printed) | none | 2.70% | 2.68% | 11.8% | stretch |
+| Decision time, step to 1.1 x each threshold | 2 us | 1.75 us | 4 us or more | 1.46 us | open |
 | Wrong codes on a ramp of both signs, typical | 0 | 0 | | | met |
-| Wrong codes on a ramp of both signs, every corner | 0 | 0 | not measured | 0 | open |
-| Supply current, 9 uA in | 300 uA | 113.8 uA | | | met |
+| Wrong codes on a ramp of both signs, every corner | 0 | 0 | 7 | 0 | open |
+| Supply current, 9 uA in | 300 uA | 166.2 uA | | | met |
+| Drawn core alone, decision time (cloq_core) | 2 us | 1.12 us | 1.53 us | 0.97 us | met |
 | Model transitions against the transistors | 2% | not built | | | open |
 | Trim logic bench, reset test, OpenROAD flow | 0, 0, slack 0 | not built | | | open |
 
-The trim search by `cloq_trim` in d_cosim finds code 18 at typical, the same
-code as the thresholds bench's own search. The stretch row of 2% after trim
-is met at typical (1.4%) only. The mismatch figures are bounded by the
-bench's 20% windows, which several samples leave. At slow_cold the sign run
-and the ramp run stop with a time step too small after a large fall of the
-input, so neither gives a count.
+The loop margin fails only on the fold mirror's loop at +12 uA; every other
+loop holds 48.2 degrees or more (conveyor 48.2, fan-out 50.3, ladder
+reference 74.7, ladder buffer 84.4, each the worst over the corners). The
+trim search by `cloq_trim` in d_cosim finds code 18 with HALF clear at every
+corner. The core is 148,406 um2, with zero DRC errors and an LVS match, and
+the planted layout fault fails LVS. The conveyor limits most rows: its
+output units leave a sign asymmetry of about 13% sigma, its N units leak at
+85 C, and its small-signal drive is slow at -20 C. The records under
+`records/` keep every attempt with its figure and the reason it missed.
 
-## Layout of the project
+## 2 Pins and calibration
+
+The macro has the pins below.
+
+| Pin | Dir | Description |
+|---|---|---|
+| VDD, VSS | supply | 1.08 to 1.32 V |
+| IIN | in, current | Signed input, positive into the pin, plus or minus 12 uA, held at VREF |
+| VREF | in, voltage | Input node potential, 0.6 V |
+| IMASTER | in, current | 2 uA sourced into the pin, sets every bias |
+| SIGN | out | 1 when current flows into IIN |
+| CODE[2:0] | out | Number of thresholds below the magnitude, binary |
+| CLK | in | Trim clock, 10 MHz |
+| RST_N | in | Asynchronous reset: TRIM to 16, HALF and DONE clear, both search codes forgotten |
+| START | in | Starts a search on the sign that SIGN shows; clears DONE and HALF |
+| LOAD, LOAD_CODE[4:0], LOAD_HALF | in | Applies a stored trim code and half step, sets DONE, ends any search |
+| TRIM[4:0], HALF | out | Trim in use; valid for storage while DONE is high |
+| DONE | out | Both searches finished, or a code loaded |
+
+Calibration runs at 27 C. With +3.0 uA applied, START is pulsed, and after
+one search (640 clock cycles) the input is changed to -3.0 uA and START is
+pulsed again; either sign may come first. Each search keeps its sign's code
+from 16 down, MSB first, a trial bit staying set while CODE[2] reads 1 after
+128 cycles. DONE rises after the second search with 2 x TRIM + HALF =
+code+ + code- + 1. TRIM and HALF are stored from the pins and applied later
+through LOAD. A second START on the same sign replaces that sign's code, and
+a START after DONE begins a new calibration.
+
+## 3 Layout of the project
 
 | Path | Contents |
 |---|---|
 | `cells/` | one SPICE subcircuit per block, `cloq.spice` the analog top level |
 | `rtl/` | trim logic and its d_cosim wrapper |
+| `layout/` | Magic script of the drawn core, and the script of its picture |
 | `benches/` | ngspice decks and Tcl command benches; `benches/lib/` their measurements |
-| `signoff/` | configuration, the locked limits and the pending list |
-| `tests/` | unit tests of the measurements, the encoder and the trim logic |
-| `doc/` | design review table and design log |
+| `signoff/` | configurations, the locked limits and the pending list; `signoff/crossings/` the crossed corners |
+| `tests/` | unit tests of the measurements, the encoder and the trim logic; planted faults |
+| `records/` | attempts at rows still missed, and the crossed corners |
+| `doc/` | design review table, design log, layout picture |
 
-## Use
+## 4 Use
 
-The project needs ngspice 45 with d_cosim, Icarus Verilog 13, Tcl 8.6 with
-tcllib, the IHP SG13G2 PDK under `PDK_ROOT`, and the `signoff` command, which
-judges the design against `signoff/cloq.limits.toml`. Only a last line of
-SIGNOFF PASS from `signoff run` is signed off; SIGNOFF OPEN means every
-failure is listed in `signoff/pending`.
+The project needs ngspice 45 with d_cosim, Icarus Verilog 13, Magic 8.3,
+Tcl 8.6 with tcllib, the IHP SG13G2 PDK under `PDK_ROOT`, and the `signoff`
+command, which judges the design against `signoff/cloq.limits.toml` and
+`signoff/cloq_core.limits.toml`. Only a last line of SIGNOFF PASS from
+`signoff run` is signed off; SIGNOFF OPEN means every failure is listed in
+`signoff/pending`.
 
-    make            # whole macro at the typical corner: trim search, then a ramp of both signs
+    make            # whole macro at the typical corner: trim searches, then a ramp of both signs
     make test       # everything CI runs: unit tests, then signoff run on every configuration
     make decision CORNER=slow_cold   # one bench at one corner
+    make layout     # the drawn core into build/layout
+    make crossings  # the crossed corners, outside CI
 
-`make` prints the trim code found and the number of wrong codes.
+`make` prints the trim codes found and the number of wrong codes.
+
+## 5 CI time
+
+The last full run of `make test` took 246 CPU minutes (user plus system) and
+38 minutes on 8 cores, against the 150 CPU minutes that keep CI within
+120 minutes on 2 cores. The 63 runs of the thresholds bench take about
+120 of them, the decision, system and sign transients about 70. The overrun
+stands in `signoff/pending` as ci_cpu_budget.
