@@ -123,8 +123,9 @@ extracted from its layout, unless a scratch deck is named.
        three ratios for 0.38% sigma reached 0.6 to 1.1% in a scratch deck
        but left the 50 nA points unsettled, so it was not landed
        (records/threshold_error.rst, attempt 3 and analysis).
-     - thresholds bench, 20 samples at each corner: 1.2% to 18.4%, and
-       three samples beyond the 20% windows (open, listed). The absval
+     - thresholds bench, 20 samples at each corner: 7, 2 and none met at
+       typical, slow_cold and fast_hot, four samples beyond the 20%
+       windows (open, listed). The absval
        bench prints the asymmetry: 0.73, 1.02 and 0.92% at 0.5, 3 and
        9 uA at typical, sigma 13.8, 12.4 and 10.3% over 20 samples.
    * - DR10
@@ -193,7 +194,7 @@ extracted from its layout, unless a scratch deck is named.
      - The thresholds bench no longer steps the trim code (design log 32):
        470 DC points and four gmin steppings, about 110 s a run on the
        extracted core.
-     - CPU total of ``make test`` in the README: about 250 CPU minutes,
+     - CPU total of ``make test`` in the README: 249 to 312 CPU minutes,
        still over the 150 planned (open, listed as ci_cpu_budget).
    * - DR17
      - IMASTER joined NB through a 1 mOhm ideal resistor.

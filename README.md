@@ -38,6 +38,8 @@ the 3.0 uA threshold, and holds the code midway between the two. The core
 
 The table below holds each row of the specification against the figures of
 the full `signoff run` of this revision made by `.ci/run` in a clean clone.
+A mismatch sample whose trip lies beyond the bench's 20% window counts at
+the window's edge, so "20% or more" is a bound.
 The conveyor, fan-out, bias and encoder are simulated as schematics with
 estimated wire loads, and the core from its extracted layout. Every row
 marked open stands in `signoff/pending` with its reason. `signoff run` ended
@@ -51,7 +53,7 @@ SIGNOFF OPEN on `signoff/cloq.toml` and SIGNOFF PASS on
 | Wrong signs from 50 nA up | 0 | 0 | 2 | 0 | open |
 | Smallest loop phase margin | 45 deg | -70.3 | -70.1 | -71.0 | open |
 | Threshold error after trim | 4% | 1.25% | 3.75% | 10.0% | open |
-| Threshold error after trim, 20 mismatch samples | 4% | up to 18.4% | 20% or more | up to 18.4% | open |
+| Threshold error after trim, 20 mismatch samples | 4% | 20% or more, 7 met | 20% or more, 2 met | 20% or more, none met | open |
 | Threshold error before trim (printed) | none | 2.70% | 2.68% | 11.8% | stretch |
 | Decision time, step to 1.1 x each threshold | 2 us | 1.75 us | 4 us or more | 1.46 us | open |
 | Wrong codes on a ramp of both signs, typical | 0 | 0 | | | met |
@@ -131,8 +133,12 @@ command, which judges the design against `signoff/cloq.limits.toml` and
 
 ## 5 CI time
 
-The last full run of `make test` took 246 CPU minutes (user plus system) and
-38 minutes on 8 cores, against the 150 CPU minutes that keep CI within
-120 minutes on 2 cores. The 63 runs of the thresholds bench take about
-120 of them, the decision, system and sign transients about 70. The overrun
+The last full run of `.ci/run` (`make test` in a clean clone, with an empty
+HOME) ended with 8 passed, 0 failed, and took 312 CPU minutes (user plus
+system) and 52 minutes on 8 cores. The crossed corners ran on the same
+machine during its first quarter, which inflates the CPU figure; a
+`signoff run` of both configurations alone took 249 CPU minutes and 38
+minutes. Either is well over the 150 CPU minutes that keep CI within 120
+minutes on 2 cores. The 63 runs of the thresholds bench take about 120 of
+them, and the decision, system and sign transients about 70. The overrun
 stands in `signoff/pending` as ci_cpu_budget.
