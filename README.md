@@ -54,7 +54,7 @@ SIGNOFF OPEN on `signoff/cloq.toml` and SIGNOFF PASS on
 | Smallest loop phase margin | 45 deg | -70.3 | -70.1 | -71.0 | open |
 | Threshold error after trim | 4% | 1.25% | 3.75% | 10.0% | open |
 | Threshold error after trim, 20 mismatch samples | 4% | 20% or more, 7 met | 20% or more, 2 met | 20% or more, none met | open |
-| Threshold error before trim (printed) | none | 2.70% | 2.68% | 11.8% | stretch |
+| Threshold error before trim, nominal run (printed) | none | 2.70% | 2.68% | 11.8% | stretch |
 | Decision time, step to 1.1 x each threshold | 2 us | 1.75 us | 4 us or more | 1.46 us | open |
 | Wrong codes on a ramp of both signs, typical | 0 | 0 | | | met |
 | Wrong codes on a ramp of both signs, every corner | 0 | 0 | 7 | 0 | open |
