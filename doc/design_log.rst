@@ -693,3 +693,8 @@ Fix
   400 and about 50 s over its 60 s, which the CI total carries. The
   untrimmed trips are the trimmed ones scaled by the DAC law, not a second
   sweep, because the code change alone would cost as much as 120 points.
+  The law's codes agree with the search of cloq_trim in d_cosim (system
+  bench, run A) at typical and fast_hot; at slow_cold's process the bench
+  finds 18 on both signs where the logic ends one step apart, so the bench
+  holds HALF set and the logic clear, half a step (0.5%) apart (full
+  signoff run, extracted core).
