@@ -41,7 +41,7 @@ foreach k {1 2 3 4 5 6 7} {
 # The ladder's gate line is xl.g in the core's schematic and xl_g in its
 # flat extracted netlist.
 set gate_line xdut.xcore.xl.g
-if {![regexp -nocase -line {^\.subckt\s+cloq_ladder\s} [spice::slurp [spice::env SIGNOFF_NETLIST]]]} {
+if {[spice::core_extracted [spice::slurp [spice::env SIGNOFF_NETLIST]]]} {
   set gate_line xdut.xcore.xl_g
 }
 lappend columns v(code2) v(code1) v(code0) v($gate_line)

@@ -63,7 +63,7 @@ set end_points_ua {0 12 -12}
 proc probed_netlist {path} {
   global loops flat_loops
   set text [spice::slurp [spice::env SIGNOFF_NETLIST]]
-  if {![regexp -nocase -line {^\.subckt\s+cloq_ladder\s} $text]} {
+  if {[spice::core_extracted $text]} {
     set loops [concat [lrange $loops 0 23] $flat_loops]
   }
   set probes {}

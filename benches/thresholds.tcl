@@ -11,18 +11,9 @@ foreach library {measure spice fixture sweep trim} {
 # positive side first. Only its first point and the jump to the negative
 # side start from a slow operating point.
 proc sweep_deck {vdd code half currents} {
-  set table {}
-  set index 0
-  foreach current $currents {
-    lappend table $index [format %.8g $current]
-    incr index
-  }
   return [join [list \
     [fixture::supplies $vdd] \
-    "VCTL    ctl      0      0" \
-    "BSIG    vref     iin    I = pwl(v(ctl), [join $table {, }])" \
-    "RSIG    iin      vref   2meg" \
-    "CSIG    iin      vref   200f" \
+    [fixture::swept_source $currents] \
     [fixture::trim_pins $code $half $vdd] \
     [fixture::macro] \
     ".option klu noopiter" \

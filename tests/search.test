@@ -4,7 +4,7 @@
 package require tcltest
 namespace import ::tcltest::*
 set root [file normalize [file join [file dirname [info script]] ..]]
-foreach library {measure spice sweep trim} {
+foreach library {measure spice fixture sweep trim} {
   source [file join $root benches lib $library.tcl]
 }
 
@@ -83,6 +83,18 @@ test trip-wrong-sign {a probe current of the wrong sign fails} -body {
   set rows [window_rows $inputs 3.0 0.98 -2.94 1.2]
   trim::mid_scale_trip $rows $inputs {0 3} 1.2
 } -returnCodes error -match glob -result {probe current of the wrong sign*}
+
+# drawn or schematic core
+test core-extracted {a netlist without cloq_ladder holds the drawn core} -body {
+  list [spice::core_extracted ".subckt cloq_ladder VDD VSS\n.ends cloq_ladder"] \
+    [spice::core_extracted ".subckt cloq_core VDD VSS\nX1 a b c d sg13_lv_nmos\n.ends cloq_core"]
+} -result {0 1}
+
+# swept source
+test swept-source {the source follows its table by sweep index} -body {
+  set text [fixture::swept_source {1e-6 -2.5e-6}]
+  list [regexp {I = pwl\(v\(ctl\), 0, 1e-06, 1, -2.5e-06\)} $text] [regexp -line {^RSIG\s+iin\s+vref\s+2meg$} $text]
+} -result {1 1}
 
 # probed top level
 test probe-top {the probe sits between fan-out output 4 and the core} -body {

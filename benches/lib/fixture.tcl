@@ -62,3 +62,21 @@ proc fixture::trim_pins {code half vdd} {
   lappend lines "VHALF half_s 0 DC $level PWL(0 0 2u $level)" "RHALF half_s half 100"
   return [join $lines \n]
 }
+
+# signed source set by a DC sweep
+# The standard signed source whose current follows a table of the control
+# voltage ctl, one entry per sweep point; sweep ctl from 0 to the last index.
+proc fixture::swept_source {currents} {
+  set table {}
+  set index 0
+  foreach current $currents {
+    lappend table $index [format %.8g $current]
+    incr index
+  }
+  return [join [list \
+    "VCTL    ctl      0      0" \
+    "BSIG    vref     iin    I = pwl(v(ctl), [join $table {, }])" \
+    "RSIG    iin      vref   2meg" \
+    "CSIG    iin      vref   200f" \
+  ] \n]
+}

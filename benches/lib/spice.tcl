@@ -54,6 +54,12 @@ proc spice::corner_vdd {} {
   return $vdd
 }
 
+# Whether the core arrives drawn: its extracted netlist is flat, with no
+# cloq_ladder inside, and its nodes carry the instance path joined by "_".
+proc spice::core_extracted {text} {
+  return [expr {![regexp -nocase -line {^\.subckt\s+cloq_ladder\s} $text]}]
+}
+
 # kit cells
 # The netlist signoff gives a command holds only the kit cells that the listed
 # blocks use; the top level and the fixture add buffers and flip-flops, whose

@@ -90,18 +90,9 @@ proc trim::search {} {
   set vdd 1.2
   set dir [spice::env SIGNOFF_DIR]
   lassign [sweep::window_currents [list $centre_ua -$centre_ua] $factors] currents ranges
-  set table {}
-  set index 0
-  foreach current $currents {
-    lappend table $index [format %.8g $current]
-    incr index
-  }
   set lines [list \
     [fixture::supplies $vdd] \
-    "VCTL    ctl      0      0" \
-    "BSIG    vref     iin    I = pwl(v(ctl), [join $table {, }])" \
-    "RSIG    iin      vref   2meg" \
-    "CSIG    iin      vref   200f" \
+    [fixture::swept_source $currents] \
     [fixture::trim_pins 16 0 $vdd] \
     [fixture::macro] \
     ".option klu noopiter" \
