@@ -18,19 +18,18 @@ ISIG    vref     iin    DC 0 PWL(0 0 20u 0 20.02u 50n 40u 50n 40.02u -50n)
 RSIG    iin      vref   2meg
 CSIG    iin      vref   200f
 
-* blocks, the fan-out loaded by the core at code 16
+* blocks, the fan-out outputs held at VDD/2, the comparators' trip level
 XBIAS   vdd 0 imaster ncas nba pba pcas                         cloq_bias
 XABS    vdd 0 vref iin iabs_a sign nba pba ncas pcas            cloq_absval
 VMEAS   iabs_a   iabs_f 0
 XFAN    vdd 0 vref iabs_f sum1 sum2 sum3 sum4 sum5 sum6 sum7 nba pba ncas pcas cloq_fanout
-XCORE   vdd 0 vref imaster ncas nba pba pcas t4 t3 t2 t1 t0 th
-+       sum1 sum2 sum3 sum4 sum5 sum6 sum7 a1 a2 a3 a4 a5 a6 a7  cloq_core
-VT4     t4       0      DC {vdd} PWL(0 0 2u {vdd})
-VT3     t3       0      0
-VT2     t2       0      0
-VT1     t1       0      0
-VT0     t0       0      0
-VTH     th       0      0
+VSUM1   sum1     0      DC {vdd/2} PWL(0 0 2u {vdd/2})
+VSUM2   sum2     0      DC {vdd/2} PWL(0 0 2u {vdd/2})
+VSUM3   sum3     0      DC {vdd/2} PWL(0 0 2u {vdd/2})
+VSUM4   sum4     0      DC {vdd/2} PWL(0 0 2u {vdd/2})
+VSUM5   sum5     0      DC {vdd/2} PWL(0 0 2u {vdd/2})
+VSUM6   sum6     0      DC {vdd/2} PWL(0 0 2u {vdd/2})
+VSUM7   sum7     0      DC {vdd/2} PWL(0 0 2u {vdd/2})
 CIABS   iabs_f   0      50f
 
 * output load

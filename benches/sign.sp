@@ -4,7 +4,9 @@
 *------------------------------------------------------------------------------
 * Steps to plus and minus 50 nA, 0.5 uA and 12 uA, first from zero, then from
 * the opposite extreme; every level is held 3 us and SIGN is read 2 us in.
-.include cells/cloq.spice
+* The conveyor drives the fan-out, whose seven outputs are held at the
+* comparators' trip level; the summing nodes themselves are the subject of
+* the thresholds and decision benches.
 
 * supplies and bias
 VDD     vdd      0      DC {vdd} PWL(0 0 2u {vdd})
@@ -31,21 +33,22 @@ ISIG    vref     iin    PWL(
 RSIG    iin      vref   2meg
 CSIG    iin      vref   200f
 
-* macro at code 16 through the trim pins
-XDUT    vdd 0 vref iin imaster t4 t3 t2 t1 t0 th sign code2 code1 code0 cloq
-VT4     t4       0      DC {vdd} PWL(0 0 2u {vdd})
-VT3     t3       0      0
-VT2     t2       0      0
-VT1     t1       0      0
-VT0     t0       0      0
-VTH     th       0      0
+* blocks, the fan-out outputs held at VDD/2
+XBIAS   vdd 0 imaster ncas nba pba pcas                         cloq_bias
+XABS    vdd 0 vref iin iabs sign nba pba ncas pcas              cloq_absval
+XFAN    vdd 0 vref iabs sum1 sum2 sum3 sum4 sum5 sum6 sum7 nba pba ncas pcas cloq_fanout
+VSUM1   sum1     0      DC {vdd/2} PWL(0 0 2u {vdd/2})
+VSUM2   sum2     0      DC {vdd/2} PWL(0 0 2u {vdd/2})
+VSUM3   sum3     0      DC {vdd/2} PWL(0 0 2u {vdd/2})
+VSUM4   sum4     0      DC {vdd/2} PWL(0 0 2u {vdd/2})
+VSUM5   sum5     0      DC {vdd/2} PWL(0 0 2u {vdd/2})
+VSUM6   sum6     0      DC {vdd/2} PWL(0 0 2u {vdd/2})
+VSUM7   sum7     0      DC {vdd/2} PWL(0 0 2u {vdd/2})
+CIABS   iabs     0      50f
 
-* output loads
+* output load
 VFFCK   ffclk    0      0
 XFFS    q0 qn0 ffclk sign  vdd vdd 0 sg13g2_dfrbp_1
-XFF2    q1 qn1 ffclk code2 vdd vdd 0 sg13g2_dfrbp_1
-XFF1    q2 qn2 ffclk code1 vdd vdd 0 sg13g2_dfrbp_1
-XFF0    q3 qn3 ffclk code0 vdd vdd 0 sg13g2_dfrbp_1
 
 .control
 tran 20n 76u 0 100n

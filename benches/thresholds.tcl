@@ -7,16 +7,17 @@ foreach library {measure spice fixture sweep trim} {
 }
 
 # Every trip at the corner comes from one DC sweep of a control voltage that
-# sets the source current by table, the windows of benches/lib/sweep.tcl,
-# positive side first. Only its first point and the jump to the negative
-# side start from a slow operating point.
-proc sweep_deck {vdd code half currents} {
+# sets the source current by table, over the windows of benches/lib/sweep.tcl
+# on the path of sweep::clamped_path. Only its first point starts from a
+# cold operating point, and only the points with the clamps off are read.
+proc sweep_deck {vdd code half currents conductances levels} {
   return [join [list \
     [fixture::supplies $vdd] \
     [fixture::swept_source $currents] \
+    [fixture::clamps $conductances $levels] \
     [fixture::trim_pins $code $half $vdd] \
     [fixture::macro] \
-    ".option klu noopiter" \
+    ".option klu" \
     ".control" \
     "dc VCTL 0 [expr {[llength $currents] - 1}] 1" \
     "wrdata sweep v(xdut.above_n1) v(xdut.above_n2) v(xdut.above_n3) v(xdut.above_n4) v(xdut.above_n5) v(xdut.above_n6) v(xdut.above_n7)" \
@@ -56,11 +57,13 @@ set vdd [spice::corner_vdd]
 lassign [trim::search] code half code_pos code_neg mid_pos4 mid_neg4
 
 lassign [sweep::window_currents [concat $measure::thresholds_ua [lmap t $measure::thresholds_ua {expr {-$t}}]]] currents ranges
-spice::run sweep [spice::header] [sweep_deck $vdd $code $half $currents]
-set rows [measure::read_table [file join [spice::env SIGNOFF_DIR] sweep]]
-if {[llength $rows] != [llength $currents]} {
-  error "sweep has [llength $rows] points, not [llength $currents]"
+lassign [sweep::clamped_path $currents [expr {$vdd / 2.0}]] order conductances levels places
+spice::run sweep [spice::header] [sweep_deck $vdd $code $half $order $conductances $levels]
+set swept [measure::read_table [file join [spice::env SIGNOFF_DIR] sweep]]
+if {[llength $swept] != [llength $order]} {
+  error "sweep has [llength $swept] points, not [llength $order]"
 }
+set rows [lmap place $places {lindex $swept $place}]
 
 set trimmed {}
 set outside 0
@@ -84,17 +87,13 @@ for {set k 0} {$k < 7} {incr k} {
   puts [format "asymmetry%d_pct = %.4f" [expr {$k + 1}] [expr {($pos / $neg - 1.0) * 100}]]
 }
 foreach label {pos neg} trip [list $mid_pos4 $mid_neg4] {
-  if {[string is double -strict $trip]} {
-    puts [format "search_%s4_ua = %.5f" $label $trip]
-  } else {
-    puts "threshold 4 at mid-scale, $label side: $trip the search window"
-  }
+  puts [format "search_%s4_ua = %.5f" $label $trip]
 }
 puts "code_pos = $code_pos"
 puts "code_neg = $code_neg"
 puts "trim_code = $code"
 puts "trim_half = $half"
-puts "sweep_points = [llength $currents]"
+puts "dc_points = [expr {$trim::points + [llength $order]}]"
 puts "trips_outside_windows = $outside"
 puts [format "error_pct = %.4f" [measure::worst_error_pct $trimmed $nominal]]
 puts [format "untrimmed_error_pct = %.4f" [measure::worst_error_pct $untrimmed $nominal]]

@@ -698,3 +698,59 @@ Fix
   finds 18 on both signs where the logic ends one step apart, so the bench
   holds HALF set and the logic clear, half a step (0.5%) apart (full
   signoff run, extracted core).
+
+33. Thresholds bench over its CPU budget
+========================================
+
+What failed
+  The thresholds bench took 87 to 143 s of CPU at one corner against the
+  60 s planned, and its 66 runs in CI (three corners, 60 mismatch samples
+  and the fan-out fault) made up about half of a CI run of 249 CPU
+  minutes (full signoff run, extracted core). Its trips in the 3 to 4.5%
+  band were also read only to 0.75%, so slow_cold printed 3.75% where the
+  worst trip lay near 4%.
+
+Cause
+  Each of its two DC sweeps started from a cold operating point and fell
+  back to another one where it jumped from the top of the positive
+  windows to the start of the negative ones, about 13 s each. A sweep
+  that instead ran down the positive windows and through zero started
+  cold at +10.8 uA, which fails outright at slow_cold, and an unclamped
+  bridge through zero fell back wherever a step of more than a few
+  percent crossed a comparator flip or the class-AB handover.
+
+Fix
+  The sweep clamps every summing node at the top of the positive windows
+  (a bench conductance to a level, both set by table of the sweep's
+  control voltage), crosses zero with the nodes held, in steps of 1.6
+  down to 2 nA, and releases the clamps at the start of the negative
+  windows. The clamps carry no current at the points read. The search
+  holds every node at VDD/2 throughout and reads threshold 4 where node 4
+  passes that level, from two inputs of each sign. One cold operating
+  point per sweep remains, 399 DC points in all. The trip windows step
+  1% from 2 to 5%, so a trip near the limit is read to 0.5%. Trips and
+  codes at typical are unchanged, and the bench takes 46, 80 and 41 s of
+  CPU at typical, slow_cold and fast_hot (thresholds bench, extracted
+  core), where slow_cold still falls back three times inside its windows.
+  slow_cold now reads 3.5% (threshold 7 positive).
+
+34. Conveyor benches carried the whole macro
+============================================
+
+What failed
+  The sign bench took about 6 minutes of CPU at one corner against the
+  20 s planned, and the absval bench 80 s against 15 s (sign and absval
+  benches, typical, extracted core).
+
+Cause
+  Both decks held the whole macro, so every step of the conveyor also
+  flipped the seven comparators of the extracted core, each flip costing
+  about 200 time points.
+
+Fix
+  Both benches hold cloq_bias, cloq_absval and cloq_fanout, with the
+  fan-out outputs held at VDD/2 by bench sources, the level at which the
+  core's summing nodes decide. The figures are unchanged (sign errors 0 at
+  typical and 2 at slow_cold, absval 1.10% and 4.0 nA at typical), and the
+  benches take 14 s and 7 s of CPU (sign and absval benches, schematic
+  blocks).

@@ -23,8 +23,8 @@ test code-high-trip {a high trip needs less} -body {
 test code-edge {a trip exactly on a code boundary keeps that code} -body {
   trim::code_for [expr {3.0 / 1.03}]
 } -result 19
-test code-rails {a trip outside the window rails the search} -body {
-  list [trim::code_for below] [trim::code_for above]
+test code-rails {a trip beyond the trim range rails the search} -body {
+  list [trim::code_for 2.0] [trim::code_for 4.0]
 } -result {31 0}
 test code-garbled {a trip that is no number fails} -body {
   trim::code_for nan
@@ -44,45 +44,34 @@ test combine-garbled {a code out of range fails} -body {
   trim::combine 32 4
 } -returnCodes error -match glob -result {bad search code*}
 
-# Mid-scale trip from the probe: the fan-out copies 0.98 of the input and the
-# ladder branch carries 2.94 uA, so the trip is 3.0 uA, and ABOVE_N4 falls
-# between 2.95 and 3.05 uA. Reading either current at the wrong point moves
-# the answer to 2.95 or 3.05 uA.
-proc window_rows {inputs trip_ua ratio branch_ua vdd} {
-  set rows {}
-  foreach input $inputs {
-    set magnitude [expr {abs($input) * 1e6}]
-    if {$magnitude < $trip_ua} {
-      lappend rows [list 0 $vdd 0 [expr {$ratio * $magnitude * 1e-6}]]
-    } else {
-      lappend rows [list 0 0.0 0 [expr {$branch_ua * 1e-6}]]
-    }
-  }
-  return $rows
+# Mid-scale trip from the held node: the node sits 1 mV per uA of
+# difference between branch and copy above the level, so with a branch of
+# 2.94 uA and a copy ratio of 0.98 it passes 0.6 V at 3.0 uA. Reading the
+# wrong pair of points, or the wrong direction, moves the answer.
+proc held_volts {magnitudes ratio branch_ua level} {
+  lmap magnitude $magnitudes {expr {$level + 1e-3 * ($branch_ua - $ratio * $magnitude)}}
 }
-set inputs {2.85e-6 2.95e-6 3.05e-6 3.15e-6}
+set magnitudes {2.5 3.1 3.7}
 
-test trip-known {the trip is the branch current over the copy ratio} -body {
-  set rows [window_rows $inputs 3.0 0.98 2.94 1.2]
-  near [trim::mid_scale_trip $rows $inputs {0 3} 1.2] 3.0 1e-9
+test held-known {the trip is where the held node passes the level} -body {
+  near [trim::held_trip $magnitudes [held_volts $magnitudes 0.98 2.94 0.6] 0.6] 3.0 1e-9
 } -result 1
-test trip-negative {a negative window reads by magnitude} -body {
-  set negative [lmap input $inputs {expr {-$input}}]
-  set rows [window_rows $negative 3.1 1.02 3.162 1.2]
-  near [trim::mid_scale_trip $rows $negative {0 3} 1.2] 3.1 1e-9
+test held-ratio-matters {a copy ratio above one lowers the trip} -body {
+  near [trim::held_trip $magnitudes [held_volts $magnitudes 1.05 2.94 0.6] 0.6] 2.8 1e-9
 } -result 1
-test trip-ratio-matters {a copy ratio above one lowers the trip} -body {
-  set rows [window_rows $inputs 3.0 1.05 2.94 1.2]
-  near [trim::mid_scale_trip $rows $inputs {0 3} 1.2] 2.8 1e-9
+test held-outside {a trip beyond the points is found from the two nearest} -body {
+  list [near [trim::held_trip $magnitudes [held_volts $magnitudes 1.0 2.2 0.6] 0.6] 2.2 1e-9] \
+    [near [trim::held_trip $magnitudes [held_volts $magnitudes 1.0 4.0 0.6] 0.6] 4.0 1e-9]
+} -result {1 1}
+test held-level {the level given is the one crossed} -body {
+  near [trim::held_trip $magnitudes [held_volts $magnitudes 1.0 3.2 0.66] 0.66] 3.2 1e-9
 } -result 1
-test trip-outside {a trip outside the window is named so} -body {
-  list [trim::mid_scale_trip [window_rows $inputs 2.0 1.0 2.0 1.2] $inputs {0 3} 1.2] \
-    [trim::mid_scale_trip [window_rows $inputs 4.0 1.0 4.0 1.2] $inputs {0 3} 1.2]
-} -result {below above}
-test trip-wrong-sign {a probe current of the wrong sign fails} -body {
-  set rows [window_rows $inputs 3.0 0.98 -2.94 1.2]
-  trim::mid_scale_trip $rows $inputs {0 3} 1.2
-} -returnCodes error -match glob -result {probe current of the wrong sign*}
+test held-rising {a node that rises with the input fails} -body {
+  trim::held_trip $magnitudes [lreverse [held_volts $magnitudes 1.0 3.0 0.6]] 0.6
+} -returnCodes error -match glob -result {held node does not fall*}
+test held-garbled {unequal lists or a value that is no number fail} -body {
+  list [catch {trim::held_trip {2.5 3.1} {0.6} 0.6} a] $a [catch {trim::held_trip {2.5 3.1} {0.6 nan} 0.6} b] $b
+} -result {1 {held trip needs two equal lists of at least two points} 1 {held trip on a value that is no number: nan}}
 
 # drawn or schematic core
 test core-extracted {a netlist without cloq_ladder holds the drawn core} -body {
@@ -96,16 +85,14 @@ test swept-source {the source follows its table by sweep index} -body {
   list [regexp {I = pwl\(v\(ctl\), 0, 1e-06, 1, -2.5e-06\)} $text] [regexp -line {^RSIG\s+iin\s+vref\s+2meg$} $text]
 } -result {1 1}
 
-# probed top level
-test probe-top {the probe sits between fan-out output 4 and the core} -body {
-  set spice::root $root
-  set ::env(SIGNOFF_DIR) [file join $root build tests]
-  file mkdir $::env(SIGNOFF_DIR)
-  set path [file join $::env(SIGNOFF_DIR) probed_top.spice]
-  trim::probed_top $path
-  set text [spice::slurp $path]
-  list [regexp -line {^XFAN\s.*\ssum3 sum4_fan sum5\s} $text] [regexp -line {^VPROBE4 sum4 sum4_fan 0$} $text] \
-    [regexp -line {^XCORE\s} $text]
-} -result {1 1 1}
+test clamps {seven clamps follow their tables by sweep index} -body {
+  set text [fixture::clamps {0.0 1e-3} {0.0 0.6}]
+  list [regexp {BGCLAMP gclamp\s+0\s+V = pwl\(v\(ctl\), 0, 0, 1, 0.001\)} $text] \
+    [regexp {BLCLAMP lclamp\s+0\s+V = pwl\(v\(ctl\), 0, 0, 1, 0.6\)} $text] \
+    [llength [regexp -all -inline -line {^BCLAMP\d xdut\.sum\d 0 I = v\(gclamp\) \* \(v\(xdut\.sum\d\) - v\(lclamp\)\)$} $text]]
+} -result {1 1 7}
+test clamps-garbled {tables of unequal length fail} -body {
+  fixture::clamps {0.0 1e-3} {0.6}
+} -returnCodes error -match glob -result {clamp tables*}
 
 cleanupTests

@@ -12,14 +12,15 @@ proc near {a b tolerance} {expr {abs($a - $b) <= $tolerance}}
 test factors-span {a trimmed window runs from 0.8 to 1.2 of its centre} -body {
   set f [sweep::window_factors]
   list [near [lindex $f 0] 0.8 1e-9] [near [lindex $f end] 1.2 1e-9] [llength $f]
-} -result {1 1 23}
+} -result {1 1 21}
 
-test factors-fine {0.5% steps within 3%} -body {
+test factors-fine {0.5% steps within 2%, then 1% steps to 5%} -body {
   set f [sweep::window_factors]
   set i [lsearch -real $f 1.0]
   list [near [expr {[lindex $f [expr {$i + 1}]] - [lindex $f $i]}] 0.005 1e-9] \
-    [near [lindex $f [expr {$i - 6}]] 0.97 1e-9] [near [lindex $f [expr {$i + 6}]] 1.03 1e-9]
-} -result {1 1 1}
+    [near [lindex $f [expr {$i - 4}]] 0.98 1e-9] [near [lindex $f [expr {$i + 4}]] 1.02 1e-9] \
+    [near [lindex $f [expr {$i + 7}]] 1.05 1e-9] [near [lindex $f [expr {$i - 7}]] 0.95 1e-9]
+} -result {1 1 1 1 1}
 
 test factors-rising {every window rises, outer points included} -body {
   set f [sweep::window_factors 0.02 0.01 {0.1 0.05}]
@@ -50,7 +51,7 @@ test windows-negative {a negative window runs outward in magnitude} -body {
   list [near [lindex $currents 0] -0.4e-6 1e-13] [near [lindex $currents end] -0.6e-6 1e-13]
 } -result {1 1}
 
-test windows-fill {filling points between windows of one sign stay 4% apart} -body {
+test windows-fill {filling points between windows of one sign stay 10% apart} -body {
   lassign [sweep::window_currents {0.5 9.0}] currents ranges
   lassign [lindex $ranges 0] - last
   lassign [lindex $ranges 1] first -
@@ -58,8 +59,8 @@ test windows-fill {filling points between windows of one sign stay 4% apart} -bo
   for {set i $last} {$i < $first} {incr i} {
     set worst [expr {max($worst, [lindex $currents [expr {$i + 1}]] / [lindex $currents $i])}]
   }
-  expr {$worst <= 1.0401}
-} -result 1
+  list [expr {$worst <= 1.1001}] [expr {$worst > 1.05}]
+} -result {1 1}
 
 test windows-sign-change {no filling across zero, and the negative run starts afresh} -body {
   lassign [sweep::window_currents {9.0 -0.5}] currents ranges
@@ -73,7 +74,7 @@ test windows-overlap {overlapping windows merge into one rising run} -body {
   set rising 1
   for {set i 1} {$i < [llength $currents]} {incr i} {
     set ratio [expr {[lindex $currents $i] / [lindex $currents [expr {$i - 1}]]}]
-    if {$ratio <= 1.0 || $ratio > 1.0401} {set rising 0}
+    if {$ratio <= 1.0 || $ratio > 1.1001} {set rising 0}
   }
   lassign [lindex $ranges 0] first0 last0
   lassign [lindex $ranges 1] first1 last1
@@ -81,7 +82,7 @@ test windows-overlap {overlapping windows merge into one rising run} -body {
     [expr {$first1 < $last0}]
 } -result {1 1 1 1}
 
-test windows-own-factors {a window takes the factors given, filled to 4%} -body {
+test windows-own-factors {a window takes the factors given, filled to 10%} -body {
   lassign [sweep::window_currents {-2.0} {0.9 1.0 1.1}] currents ranges
   list [near [lindex $currents 0] -1.8e-6 1e-13] [near [lindex $currents end] -2.2e-6 1e-13] \
     [expr {[lsearch -real $currents -2e-6] >= 0}] [expr {[lindex $ranges 0] eq [list 0 [expr {[llength $currents] - 1}]]}]
@@ -90,5 +91,52 @@ test windows-own-factors {a window takes the factors given, filled to 4%} -body 
 test windows-garbled {a centre of zero fails} -body {
   sweep::window_currents {1.0 0}
 } -returnCodes error -match glob -result {bad window centre*}
+
+# paths through zero
+test held-path {a held path joins the signs through zero in steps of at most 1.6} -body {
+  lassign [sweep::held_path {2.5e-6 3.7e-6 -2.5e-6 -3.7e-6}] order places
+  set back [lmap place $places {lindex $order $place}]
+  set worst 0.0
+  foreach a [lrange $order 1 end-2] b [lrange $order 2 end-1] {
+    if {$a != 0 && $b != 0} {
+      set worst [expr {max($worst, max($a / $b, $b / $a))}]
+    }
+  }
+  list $back [lrange $order 0 2] [expr {[lsearch -real $order 0.0] > 1}] [expr {$worst <= 1.6 + 1e-9}] \
+    [expr {abs([lindex $order end-2]) < 2.5e-6}]
+} -result {{2.5e-6 3.7e-6 -2.5e-6 -3.7e-6} {2.5e-6 3.7e-6 2.3125e-6} 1 1 1}
+
+test held-path-one-sign {one sign needs no bridge} -body {
+  sweep::held_path {-1e-6 -2e-6}
+} -result {{-1e-6 -2e-6} {0 1}}
+
+test clamped-path {clamps engage at the top, hold across zero and release at the start} -body {
+  lassign [sweep::clamped_path {1e-6 2e-6 -1e-6 -2e-6} 0.6] order conductances levels places
+  set back [lmap place $places {lindex $order $place}]
+  set read [lmap place $places {lindex $conductances $place}]
+  set held [lsearch -all -real $conductances 1e-3]
+  set first [lindex $held 0]
+  set last [lindex $held end]
+  set engage [lrange $conductances 2 [expr {$first - 1}]]
+  set release [lrange $conductances [expr {$last + 1}] end-2]
+  set zero [lsearch -real $order 0.0]
+  list $back $read [expr {[lsort -real $engage] eq $engage}] [expr {[lsort -real -decreasing $release] eq $release}] \
+    [lindex $order $first] [near [lindex $levels $first] 0.0 1e-12] [near [lindex $levels $last] 0.6 1e-12] \
+    [expr {$zero > $first && $zero < $last}] [lindex $order $last] [expr {[lindex $conductances end-2] < 1e-7}]
+} -result {{1e-6 2e-6 -1e-6 -2e-6} {0.0 0.0 0.0 0.0} 1 1 2e-6 1 1 1 -1e-6 1}
+
+test clamped-path-level-steps {the level moves in steps of at most 0.15 V} -body {
+  lassign [sweep::clamped_path {1e-6 -1e-6} 0.66] order conductances levels places
+  set worst 0.0
+  foreach a [lrange $levels 0 end-1] b [lrange $levels 1 end] {
+    set worst [expr {max($worst, abs($b - $a))}]
+  }
+  list [expr {$worst <= 0.15 + 1e-12}] [expr {$worst > 0.1}] [near [lindex $levels end] 0.66 1e-12]
+} -result {1 1 1}
+
+test clamped-path-garbled {a bad level, a zero current or a third sign fails} -body {
+  list [catch {sweep::clamped_path {1e-6 -1e-6} 0} a] $a [catch {sweep::clamped_path {1e-6 0} 0.6} b] $b \
+    [catch {sweep::held_path {1e-6 -1e-6 1e-6}} c] $c [catch {sweep::held_path {}} d] $d
+} -result {1 {bad clamp level: 0} 1 {bad sweep current: 0} 1 {sweep currents change sign more than once} 1 {no sweep currents}}
 
 cleanupTests

@@ -80,3 +80,31 @@ proc fixture::swept_source {currents} {
     "CSIG    iin      vref   200f" \
   ] \n]
 }
+
+# summing-node clamps
+# A conductance from each summing node to a level, both set by table of the
+# sweep's control voltage, that carries the DC solution across the jumps of
+# a sweep without a cold operating point. Where its table gives zero
+# conductance a clamp carries no current and adds nothing to the matrix, so
+# the macro is alone there; a bench reads only those points.
+proc fixture::clamps {conductances levels} {
+  if {[llength $conductances] != [llength $levels] || [llength $levels] == 0} {
+    error "clamp tables of [llength $conductances] and [llength $levels] points"
+  }
+  foreach name {conductance level} values [list $conductances $levels] {
+    set table($name) {}
+    set index 0
+    foreach value $values {
+      lappend table($name) $index [format %.8g $value]
+      incr index
+    }
+  }
+  set lines [list \
+    "BGCLAMP gclamp   0      V = pwl(v(ctl), [join $table(conductance) {, }])" \
+    "BLCLAMP lclamp   0      V = pwl(v(ctl), [join $table(level) {, }])" \
+  ]
+  for {set k 1} {$k <= 7} {incr k} {
+    lappend lines "BCLAMP$k xdut.sum$k 0 I = v(gclamp) * (v(xdut.sum$k) - v(lclamp))"
+  }
+  return [join $lines \n]
+}

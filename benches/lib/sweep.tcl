@@ -3,14 +3,21 @@
 #------------------------------------------------------------------------------
 package require Tcl 8.6
 
-# A trimmed window steps 0.5% within 3% of its centre, so a trip there is
-# good to 0.25%, and reaches out to 20% in coarser steps, so that every
-# mismatch sample still prints a trip, good to 3% at the far end, where it
-# already fails the 4% limit.
+# A trimmed window steps 0.5% within 2% of its centre and 1% out to 5%, so
+# a trip near the 4% limit is good to 0.5%, and reaches out to 20% in
+# coarser steps, so that every mismatch sample still prints a trip, good to
+# 5% at the far end, where it already fails the limit. Points of one sign
+# are at most 10% apart.
 namespace eval sweep {
-  variable inner_span 0.03
-  variable inner_step 0.005
-  variable outer      {0.045 0.065 0.095 0.14 0.2}
+  variable inner_span        0.02
+  variable inner_step        0.005
+  variable outer             {0.03 0.04 0.05 0.07 0.1 0.2}
+  variable fill_ratio        1.1
+  variable clamp_conductance 1e-3
+  variable clamp_start       1e-8
+  variable bridge_ratio      1.6
+  variable level_step        0.15
+  variable bridge_floor      2e-9
 }
 
 # Relative steps of one window, from its low edge to its high edge. With no
@@ -47,10 +54,11 @@ proc sweep::window_factors {{span ""} {step ""} {outer_offsets ""}} {
 # centres: signed window centres in uA, grouped by sign in the order given.
 # The windows of one sign merge into one run of rising magnitude, where
 # windows overlap, and between windows the sweep adds filling points no
-# more than 4% apart, because a large jump between DC points, or a step
-# back, falls back to a slow operating point. Returns the currents in A and
+# more than fill_ratio apart, because a large jump between DC points falls
+# back to a cold operating point. Returns the currents in A and
 # each window's index range, which may hold points of a neighbour.
 proc sweep::window_currents {centres {factors ""}} {
+  variable fill_ratio
   if {[llength $centres] == 0} {
     error "no window centres"
   }
@@ -88,7 +96,7 @@ proc sweep::window_currents {centres {factors ""}} {
     set magnitudes [lsort -real -unique $magnitudes]
     set filled [lindex $magnitudes 0]
     foreach value [lrange $magnitudes 1 end] {
-      for {set fill [expr {[lindex $filled end] * 1.04}]} {$fill < $value / 1.0001} {set fill [expr {$fill * 1.04}]} {
+      for {set fill [expr {[lindex $filled end] * $fill_ratio}]} {$fill < $value / 1.0001} {set fill [expr {$fill * $fill_ratio}]} {
         lappend filled $fill
       }
       lappend filled $value
@@ -115,4 +123,121 @@ proc sweep::window_currents {centres {factors ""}} {
     }
   }
   return [list $currents $ranges]
+}
+
+
+# Sign groups of a list of sweep currents: the index where the second sign
+# starts, or the length of the list for one sign.
+proc sweep::sign_split {currents} {
+  if {[llength $currents] == 0} {
+    error "no sweep currents"
+  }
+  set split [llength $currents]
+  for {set i 0} {$i < [llength $currents]} {incr i} {
+    set value [lindex $currents $i]
+    if {![string is double -strict $value] || $value == 0} {
+      error "bad sweep current: $value"
+    }
+    if {$i > 0 && ($value > 0) != ([lindex $currents [expr {$i - 1}]] > 0)} {
+      if {$split < [llength $currents]} {
+        error "sweep currents change sign more than once"
+      }
+      set split $i
+    }
+  }
+  return $split
+}
+
+# Points from one current through zero to another of the other sign,
+# excluding both, in steps of at most bridge_ratio down to bridge_floor.
+# The class-AB stage hands over between its sides within a few nA of zero,
+# where larger steps fall back to a cold operating point at some corners.
+proc sweep::bridge {from to} {
+  variable bridge_ratio
+  variable bridge_floor
+  set points {}
+  for {set value [expr {$from / $bridge_ratio}]} {abs($value) > $bridge_floor} {set value [expr {$value / $bridge_ratio}]} {
+    lappend points $value
+  }
+  lappend points 0.0
+  set up {}
+  for {set value [expr {$to / $bridge_ratio}]} {abs($value) > $bridge_floor} {set value [expr {$value / $bridge_ratio}]} {
+    set up [linsert $up 0 $value]
+  }
+  return [concat $points $up]
+}
+
+# Path of a DC sweep with every summing node held: one sign after the
+# other, joined by a bridge through zero. Returns the currents in path order
+# and, for each current given, its place on the path.
+proc sweep::held_path {currents} {
+  set split [sign_split $currents]
+  if {$split == [llength $currents]} {
+    return [list $currents [lsearch -all $currents *]]
+  }
+  set bridge [bridge [lindex $currents [expr {$split - 1}]] [lindex $currents $split]]
+  set order [concat [lrange $currents 0 [expr {$split - 1}]] $bridge [lrange $currents $split end]]
+  set places [lsearch -all $currents *]
+  set offset [llength $bridge]
+  set places [concat [lrange $places 0 [expr {$split - 1}]] [lmap place [lrange $places $split end] {expr {$place + $offset}}]]
+  return [list $order $places]
+}
+
+# Path of a DC sweep over the currents of window_currents, one sign after
+# the other, with the summing-node clamps of fixture::clamps. A jump from
+# the end of the first sign to the start of the second, or a large step in
+# which a comparator flips, falls back to a cold operating point, about
+# 13 s on the whole macro with its extracted core. The path instead clamps
+# every summing node at the top of the first sign (conductance raised in
+# steps of 8, then the level moved from 0 to the given one in steps of at
+# most level_step), crosses zero on the bridge with the nodes held, and
+# releases the clamps in steps of 8 at the start of the second sign.
+# Returns the currents, clamp conductances and levels in path order and,
+# for each current given, its place on the path.
+proc sweep::clamped_path {currents level} {
+  variable clamp_conductance
+  variable clamp_start
+  variable level_step
+  if {![string is double -strict $level] || $level <= 0} {
+    error "bad clamp level: $level"
+  }
+  set split [sign_split $currents]
+  set places [lsearch -all $currents *]
+  if {$split == [llength $currents]} {
+    return [list $currents [lrepeat [llength $currents] 0.0] [lrepeat [llength $currents] 0.0] $places]
+  }
+
+  set path {}
+  foreach current [lrange $currents 0 [expr {$split - 1}]] {
+    lappend path [list $current 0.0 0.0]
+  }
+
+  # engage at the end of the first sign
+  set top [lindex $currents [expr {$split - 1}]]
+  for {set g $clamp_start} {$g < $clamp_conductance} {set g [expr {$g * 8}]} {
+    lappend path [list $top $g 0.0]
+  }
+  set steps [expr {int(ceil($level / $level_step))}]
+  for {set k 0} {$k <= $steps} {incr k} {
+    lappend path [list $top $clamp_conductance [expr {$level * $k / $steps}]]
+  }
+
+  # across zero, held
+  set start [lindex $currents $split]
+  foreach current [bridge $top $start] {
+    lappend path [list $current $clamp_conductance $level]
+  }
+
+  # release at the start of the second sign
+  for {set g $clamp_conductance} {$g > $clamp_start} {set g [expr {$g / 8}]} {
+    lappend path [list $start $g $level]
+  }
+  set offset [expr {[llength $path] - $split}]
+  foreach current [lrange $currents $split end] {
+    lappend path [list $current 0.0 $level]
+  }
+  set places [concat [lrange $places 0 [expr {$split - 1}]] [lmap place [lrange $places $split end] {expr {$place + $offset}}]]
+
+  return [list [lmap point $path {lindex $point 0}] [lmap point $path {lindex $point 1}] \
+    [lmap point $path {lindex $point 2}] $places]
 }

@@ -12,57 +12,50 @@ source [file join [file dirname [info script]] sweep.tcl]
 # law holds to the DAC's unit error, about 0.1% of a threshold at the ends
 # of the range, which is below the search's own resolution of 2 to 6 nA at
 # 3.0 uA. The search itself runs in d_cosim in the system bench.
-# The window of threshold 4 at mid-scale steps 1% over 2.56 to 3.62 uA,
-# which holds every trip for which the search does not end at code 0 or 31.
+# Every summing node is held at VDD/2, the comparators' trip level, by the
+# clamps of fixture::clamps, so no comparator flips and the sweep crosses
+# zero without a cold operating point. Node 4 then moves by 1 mV per uA of
+# difference between ladder branch 4 and fan-out output 4, and the trip is
+# where it passes the level. Two points of each sign span the trips of
+# codes 0 to 31.
 namespace eval trim {
-  variable centre_ua 3.09
-  variable factors   [sweep::window_factors 0.17 0.01 {}]
+  variable points    0
+  variable inputs_ua {2.5 3.7}
 }
 
-# top level with a probe in series with fan-out output 4
-proc trim::probed_top {path} {
-  set text [spice::slurp [file join $spice::root cells cloq.spice]]
-  set count [regsub -line {^(XFAN\s.*\s)sum4(\s)} $text {\1sum4_fan\2} text]
-  if {$count != 1} {
-    error "fan-out output 4 found $count times in the top level"
+# Threshold 4 from the held node: magnitudes in uA and node voltages of one
+# sign, rising in magnitude. The node falls through the level at the trip,
+# found between the two points around it, or beyond the ends from the two
+# nearest, because the node moves linearly with the input.
+proc trim::held_trip {magnitudes volts level} {
+  if {[llength $magnitudes] != [llength $volts] || [llength $magnitudes] < 2} {
+    error "held trip needs two equal lists of at least two points"
   }
-  if {![regsub -line {^\.ends cloq\s*$} $text "VPROBE4 sum4 sum4_fan 0\n.ends cloq" text]} {
-    error "top level has no .ends cloq"
-  }
-  spice::spit $path $text
-}
-
-# Threshold 4 of one window from the probe current at the two points around
-# the trip. Below it the fan-out output is saturated and carries its ratio
-# times the input; above it the ladder branch is saturated and carries its
-# own current. rows hold {ctl above_n4 ctl probe}; returns the trip in uA, or
-# below or above where the trip lies outside the window.
-proc trim::mid_scale_trip {rows currents range vdd} {
-  lassign $range first last
-  if {[lindex $rows $first 1] < $vdd / 2.0} {
-    return below
-  }
-  for {set i [expr {$first + 1}]} {$i <= $last} {incr i} {
-    if {[lindex $rows $i 1] < $vdd / 2.0} {
-      set input [expr {abs([lindex $currents [expr {$i - 1}]])}]
-      set copied [lindex $rows [expr {$i - 1}] 3]
-      set branch [lindex $rows $i 3]
-      if {$copied <= 0 || $branch <= 0} {
-        error "probe current of the wrong sign at the trip: $copied, $branch"
-      }
-      return [expr {$branch / ($copied / $input) * 1e6}]
+  foreach value [concat $magnitudes $volts] {
+    if {![string is double -strict $value] || [catch {expr {abs($value)}}]} {
+      error "held trip on a value that is no number: $value"
     }
   }
-  return above
+  for {set i 1} {$i < [llength $volts]} {incr i} {
+    if {[lindex $volts $i] >= [lindex $volts [expr {$i - 1}]] || [lindex $magnitudes $i] <= [lindex $magnitudes [expr {$i - 1}]]} {
+      error "held node does not fall as the input rises: $volts"
+    }
+  }
+  set last [expr {[llength $volts] - 1}]
+  set i 1
+  while {$i < $last && [lindex $volts $i] > $level} {
+    incr i
+  }
+  set x0 [lindex $magnitudes [expr {$i - 1}]]
+  set x1 [lindex $magnitudes $i]
+  set y0 [lindex $volts [expr {$i - 1}]]
+  set y1 [lindex $volts $i]
+  return [expr {$x0 + ($level - $y0) * ($x1 - $x0) / ($y1 - $y0)}]
 }
 
 # The code that the rule of cloq_trim finds for a mid-scale trip, through
 # measure::sar_search on the codes of the DAC law.
 proc trim::code_for {trip} {
-  switch -- $trip {
-    below   {return 31}
-    above   {return 0}
-  }
   if {![string is double -strict $trip] || [catch {expr {$trip > 0}} positive] || !$positive} {
     error "bad mid-scale trip: $trip"
   }
@@ -85,45 +78,47 @@ proc trim::combine {code_pos code_neg} {
 # both searches, at 27 C and 1.2 V with the corner's process and mismatch
 # Returns TRIM, HALF, the two codes and the two mid-scale trips.
 proc trim::search {} {
-  variable centre_ua
-  variable factors
+  variable inputs_ua
+  variable points
   set vdd 1.2
+  set level [expr {$vdd / 2.0}]
   set dir [spice::env SIGNOFF_DIR]
-  lassign [sweep::window_currents [list $centre_ua -$centre_ua] $factors] currents ranges
+  set positive [lmap value $inputs_ua {expr {$value * 1e-6}}]
+  set negative [lmap value $positive {expr {-$value}}]
+  lassign [sweep::held_path [concat $positive $negative]] order places
+  set points [llength $order]
+  set count [llength $order]
   set lines [list \
     [fixture::supplies $vdd] \
-    [fixture::swept_source $currents] \
+    [fixture::swept_source $order] \
+    [fixture::clamps [lrepeat $count $sweep::clamp_conductance] [lrepeat $count $level]] \
     [fixture::trim_pins 16 0 $vdd] \
     [fixture::macro] \
-    ".option klu noopiter" \
+    ".option klu" \
     ".control" \
-    "dc VCTL 0 [expr {[llength $currents] - 1}] 1" \
-    "wrdata mid_scale v(xdut.above_n4) i(v.xdut.vprobe4)" \
+    "dc VCTL 0 [expr {$count - 1}] 1" \
+    "wrdata mid_scale v(xdut.sum4)" \
     ".endc" \
   ]
-
-  set saved_top $spice::top
-  set spice::top [file join $dir probed_top.spice]
-  probed_top $spice::top
-  set status [catch {spice::run search [spice::header 27 $vdd] [join $lines \n]} message]
-  set spice::top $saved_top
-  if {$status} {
-    error $message
-  }
+  spice::run search [spice::header 27 $vdd] [join $lines \n]
 
   set rows [measure::read_table [file join $dir mid_scale]]
-  if {[llength $rows] != [llength $currents]} {
-    error "search sweep has [llength $rows] points, not [llength $currents]"
+  if {[llength $rows] != $count} {
+    error "search sweep has [llength $rows] points, not $count"
   }
-  foreach row $rows {
-    if {[llength $row] != 4} {
+  set volts {}
+  foreach place $places {
+    set row [lindex $rows $place]
+    if {[llength $row] != 2} {
       error "search sweep row of [llength $row] fields"
     }
+    lappend volts [lindex $row 1]
   }
-  set trips {}
-  foreach range $ranges {
-    lappend trips [mid_scale_trip $rows $currents $range $vdd]
-  }
+  set size [llength $inputs_ua]
+  set trips [list \
+    [held_trip $inputs_ua [lrange $volts 0 [expr {$size - 1}]] $level] \
+    [held_trip $inputs_ua [lrange $volts $size end] $level] \
+  ]
   set codes [lmap trip $trips {code_for $trip}]
   return [concat [combine {*}$codes] $codes $trips]
 }
