@@ -2,7 +2,7 @@
 # stability.tcl   phase margin of every loop over the input range
 #------------------------------------------------------------------------------
 set here [file dirname [info script]]
-foreach library {measure spice fixture loop} {
+foreach library {measure spice fixture sweep loop} {
   source [file join $here lib $library.tcl]
 }
 
@@ -87,14 +87,17 @@ set probes [probed_netlist [file join $dir probed.spice]]
 set ::env(SIGNOFF_NETLIST) [file join $dir probed.spice]
 
 # operating points
-# Every AC analysis solves its own operating point, which takes gmin stepping
-# from a cold start. One run therefore solves every input point in turn and
-# writes its node voltages, which become the .nodeset of that point's run of
-# AC analyses.
-proc point_deck {vdd point nodeset control} {
+# Every AC analysis solves its own operating point from the .nodeset of its
+# input point. A cold operating point takes about 13 s of gmin stepping, so
+# one DC sweep reaches every point from a single cold start at zero: up each
+# sign in steps of at most 1.6 below 50 nA and 3% above, because larger steps
+# across a comparator flip fall back to a cold start, and across zero on the
+# clamped path of sweep::clamped_path. Its node voltages at the points, where
+# the clamps are off, become the .nodeset lines.
+proc point_deck {vdd source nodeset control} {
   return [join [list \
     [fixture::supplies $vdd] \
-    [fixture::signed_source "DC ${point}u"] \
+    $source \
     [fixture::trim_pins 16 0 $vdd] \
     [fixture::macro] \
     $nodeset \
@@ -104,16 +107,62 @@ proc point_deck {vdd point nodeset control} {
   ] \n]
 }
 
-set control {}
-foreach point $points_ua {
-  lappend control "alter isig dc = ${point}u" "op" "wrnodev nodes_[string map {- m . p} $point]"
+# currents from 2 nA up through the given magnitudes of one sign
+proc rising {magnitudes_ua sign} {
+  set values {}
+  for {set value 2e-9} {$value < [lindex $magnitudes_ua 0] * 1e-6 / 1.6} {set value [expr {$value * 1.6}]} {
+    lappend values $value
+  }
+  set saved $sweep::fill_ratio
+  set sweep::fill_ratio 1.03
+  lassign [sweep::window_currents [lmap magnitude $magnitudes_ua {expr {$sign * $magnitude}}] {1.0}] currents
+  set sweep::fill_ratio $saved
+  return [concat [lmap value $values {expr {$sign * $value}}] $currents]
 }
-spice::run operating_points [spice::header] [point_deck $vdd 0 "" [join $control \n]]
+
+set magnitudes [lsort -real -unique [lmap point $points_ua {expr {abs($point)}}]]
+set magnitudes [lsearch -all -inline -not -exact -real $magnitudes 0.0]
+lassign [sweep::clamped_path [concat [rising $magnitudes 1] [rising $magnitudes -1]] [expr {$vdd / 2.0}]] \
+  order conductances levels places
+set order        [linsert $order 0 0.0]
+set conductances [linsert $conductances 0 0.0]
+set levels       [linsert $levels 0 0.0]
+set places       [lmap place $places {expr {$place + 1}}]
+set source [join [list [fixture::swept_source $order] [fixture::clamps $conductances $levels]] \n]
+set control [list "dc VCTL 0 [expr {[llength $order] - 1}] 1" "set filetype=ascii" "write operating_points.raw"]
+spice::run operating_points [spice::header] [point_deck $vdd $source "" [join $control \n]]
+set raw [measure::read_raw [file join $dir operating_points.raw]]
+
+# the sweep index of every stability point
+set swept [concat [rising $magnitudes 1] [rising $magnitudes -1]]
+foreach point $points_ua {
+  set index($point) -1
+  if {$point == 0} {
+    set index($point) 0
+  }
+  for {set i 0} {$i < [llength $swept]} {incr i} {
+    if {abs([lindex $swept $i] - $point * 1e-6) < 1e-15} {
+      set index($point) [lindex $places $i]
+    }
+  }
+  if {$index($point) < 0} {
+    error "stability point $point uA is not on the sweep"
+  }
+}
+
+set bench_nodes {v(v-sweep) v(ctl) v(gclamp) v(lclamp)}
+foreach point $points_ua {
+  set lines {}
+  dict for {name values} $raw {
+    if {![string match v(*) $name] || $name in $bench_nodes} continue
+    lappend lines ".nodeset $name = [lindex $values $index($point)]"
+  }
+  set nodeset([string map {- m . p} $point]) [join $lines \n]
+}
 
 set files {}
 foreach point $points_ua {
   set tag [string map {- m . p} $point]
-  set nodeset [string map {.ic .nodeset} [spice::slurp [file join $dir nodes_$tag]]]
 
   set lines {}
   foreach {name cell node side terminals prefix outer range} $loops {driver load} $probes {
@@ -126,7 +175,7 @@ foreach point $points_ua {
     set control [loop::control $prefix $driver $load $file]
     lappend lines [string map [list vprobe vprobe_$name iprobe iprobe_$name] $control]
   }
-  spice::run loops_$tag [spice::header] [point_deck $vdd $point $nodeset [join $lines \n]]
+  spice::run loops_$tag [spice::header] [point_deck $vdd [fixture::signed_source "DC ${point}u"] $nodeset($tag) [join $lines \n]]
 }
 
 set margins {}

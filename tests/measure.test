@@ -3,7 +3,8 @@
 #------------------------------------------------------------------------------
 package require tcltest
 namespace import ::tcltest::*
-source [file join [file dirname [info script]] .. benches lib measure.tcl]
+set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root benches lib measure.tcl]
 
 proc near {a b tolerance} {expr {abs($a - $b) <= $tolerance}}
 
@@ -259,5 +260,38 @@ test bit-mid {a mid-rail node fails} -body {
 test table-missing {a missing table fails} -body {
   measure::read_table /nonexistent/table.txt
 } -returnCodes error -match glob -result {missing table*}
+
+# ngspice writes the ASCII raw file of tests/cases/divider.sp, a DC sweep of
+# V1 from 0 to 1 V over two equal resistors, a to x.b and x.b to ground.
+set scratch [file join $root build tests]
+file mkdir $scratch
+file copy -force [file join $root tests cases divider.sp] $scratch
+exec sh -c "cd '$scratch' && ngspice -b divider.sp > divider.log 2>&1"
+set divider [file join $scratch divider.raw]
+
+test raw-known {node voltages of a divider by point} -body {
+  set raw [measure::read_raw $divider]
+  list [dict keys $raw] [lmap v [dict get $raw v(x.b)] {format %.3f $v}] [format %.1e [lindex [dict get $raw i(v1)] end]]
+} -result {{v(v-sweep) v(a) i(v1) v(x.b)} {0.000 0.250 0.500} -5.0e-04}
+test raw-missing {a missing raw file fails} -body {
+  measure::read_raw /nonexistent/run.raw
+} -returnCodes error -match glob -result {missing raw file*}
+test raw-short {a raw file cut short fails} -body {
+  set channel [open $divider r]
+  set text [string range [read $channel] 0 end-40]
+  close $channel
+  set path [file join $scratch short.raw]
+  set channel [open $path w]
+  puts -nonewline $channel $text
+  close $channel
+  measure::read_raw $path
+} -returnCodes error -match glob -result {*holds 14 numbers, not 15}
+test raw-garbled {a raw file without its header fails} -body {
+  set path [file join $scratch garbled.raw]
+  set channel [open $path w]
+  puts $channel "Values:\n 0\t1.0"
+  close $channel
+  measure::read_raw $path
+} -returnCodes error -match glob -result {*no complete header}
 
 cleanupTests

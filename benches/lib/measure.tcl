@@ -61,6 +61,73 @@ proc measure::read_table {path} {
   return $rows
 }
 
+# ASCII raw files
+# The file that write makes with filetype=ascii: a header naming each
+# vector, then one block per point. Returns a dict of vector name to its
+# values, in point order.
+proc measure::read_raw {path} {
+  if {![file readable $path]} {
+    error "missing raw file: $path"
+  }
+  set channel [open $path r]
+  set lines [split [read $channel] \n]
+  close $channel
+
+  set count -1
+  set points -1
+  set names {}
+  set at 0
+  for {} {$at < [llength $lines]} {incr at} {
+    set line [lindex $lines $at]
+    if {[regexp {^No\. Variables:\s*(\d+)} $line -> count]} continue
+    if {[regexp {^No\. Points:\s*(\d+)} $line -> points]} continue
+    if {[string match Variables:* $line]} {
+      for {set k 0} {$k < $count} {incr k} {
+        incr at
+        if {![regexp {^\s*(\d+)\s+(\S+)\s+\S+} [lindex $lines $at] -> number name] || $number != $k} {
+          error "garbled variable line in $path: [lindex $lines $at]"
+        }
+        lappend names $name
+      }
+      continue
+    }
+    if {[string match Values:* $line]} break
+  }
+  if {$count < 1 || $points < 1 || [llength $names] != $count || $at >= [llength $lines]} {
+    error "raw file $path has no complete header"
+  }
+
+  set numbers {}
+  foreach line [lrange $lines [expr {$at + 1}] end] {
+    foreach field [regexp -all -inline {\S+} $line] {
+      lappend numbers $field
+    }
+  }
+  if {[llength $numbers] != $points * ($count + 1)} {
+    error "raw file $path holds [llength $numbers] numbers, not [expr {$points * ($count + 1)}]"
+  }
+  set values [dict create]
+  foreach name $names {
+    dict set values $name {}
+  }
+  for {set point 0} {$point < $points} {incr point} {
+    set base [expr {$point * ($count + 1)}]
+    if {[lindex $numbers $base] != $point} {
+      error "raw file $path: point [lindex $numbers $base] where $point was due"
+    }
+    set k 0
+    foreach name $names {
+      incr k
+      set value [lindex $numbers [expr {$base + $k}]]
+      if {![string is double -strict $value]} {
+        error "garbled value in $path: $value"
+      }
+      dict lappend values $name $value
+    }
+  }
+  return $values
+}
+
 # crossing of a level
 # Linear interpolation of x where y first passes level in the given direction
 # (fall or rise) along increasing index. Errors when it never does.
