@@ -7,6 +7,7 @@ foreach library {measure spice fixture} {
 }
 
 set ramp_slope_per_us 0.03
+set ramp_segments     100
 
 # When ngspice rejects a time step after the logic has moved on, the Icarus
 # shim reports a time reversal and keeps its state. The run is kept, and the
@@ -122,14 +123,17 @@ proc search_run {} {
 }
 
 # ramp of constant relative slope, positive then negative
+# Each sign is 100 straight segments of about 1.9 us, within 0.05% of the
+# exponential, because every PWL corner costs the transient a few time
+# points.
 proc ramp_points {start} {
-  global ramp_slope_per_us ramp_start_ua ramp_stop_ua
+  global ramp_slope_per_us ramp_start_ua ramp_stop_ua ramp_segments
   set duration [expr {log($ramp_stop_ua / $ramp_start_ua) / $ramp_slope_per_us * 1e-6}]
   set points {0 0}
   foreach sign {1 -1} offset [list 0 [expr {$duration + 10e-6}]] {
     set begin [expr {$start + $offset}]
-    for {set k 0} {$k <= 400} {incr k} {
-      set time [expr {$begin + $duration * $k / 400.0}]
+    for {set k 0} {$k <= $ramp_segments} {incr k} {
+      set time [expr {$begin + $duration * $k / double($ramp_segments)}]
       set current [expr {$sign * $ramp_start_ua * exp($ramp_slope_per_us * ($time - $begin) * 1e6) * 1e-6}]
       lappend points $time $current
     }
