@@ -731,8 +731,9 @@ Fix
   1% from 2 to 5%, so a trip near the limit is read to 0.5%. Trips and
   codes at typical are unchanged, and the bench takes 46, 80 and 41 s of
   CPU at typical, slow_cold and fast_hot (thresholds bench, extracted
-  core), where slow_cold still falls back three times inside its windows.
-  slow_cold now reads 3.5% (threshold 7 positive).
+  core, three at a time), where slow_cold still falls back three times in
+  its windows; the 20 mismatch samples at typical took 64 s each with
+  eight cores loaded. slow_cold now reads 3.5% (threshold 7 positive).
 
 34. Conveyor benches carried the whole macro
 ============================================
