@@ -698,3 +698,171 @@ Fix
   finds 18 on both signs where the logic ends one step apart, so the bench
   holds HALF set and the logic clear, half a step (0.5%) apart (full
   signoff run, extracted core).
+
+33. Shared fold out of headroom at slow_cold
+============================================
+
+What failed
+  Drawing both signs through one PMOS fold diode, with a PMOS pass device
+  from the fold's drain into IIN for negative inputs, leaves that drain at
+  0.68 V at best at 12 uA and slow_cold. A PMOS diode needs 0.48 V of VSG
+  at W/L 40 and 0.40 V at W/L 400 there (scratch operating points of single
+  devices at 12 uA, ss, -20 C, 1.08 V), so the pass device keeps 0.08 V and
+  neither side has room for a cascode. The landed fold node sits at 0.52 V
+  at +12 uA (scratch DC deck of ``cloq_bias``, ``cloq_absval`` and
+  ``cloq_fanout`` with the fan-out outputs held at 0.6 V, slow_cold,
+  schematic).
+
+Cause
+  IIN at 0.6 V leaves 0.48 V below VDD at 1.08 V for the fold and the pass
+  device in series.
+
+Fix
+  Not built. The option would also keep the N output against its copy as
+  the sign asymmetry, the NMOS pair whose area leaks at fast_hot (entry
+  26) and loads GN (entry 29).
+
+34. Fan-out input above IIN
+===========================
+
+What failed
+  With positive current passed from IIN straight into IABS through an NMOS
+  pass device, IABS must stay below about 0.5 V at 12 uA. The fan-out's
+  follower holds it at 0.87, 0.74 and 0.61 V at 12 uA at slow_cold,
+  typical and fast_hot, with the gate line alone at 0.51 V at slow_cold
+  (scratch DC deck as in entry 33).
+
+Cause
+  IABS sits one follower VGS above the gate line, and the gate line moves
+  by 0.45 V from zero to 12 uA.
+
+Fix
+  A PMOS source follower from IABS ahead of the NMOS follower brought IABS
+  to 0.33 V at 12 uA at slow_cold, but the two shifts cannot track the
+  gate line over the range. IABS fell to 1 to 30 mV at zero input, the
+  fan-out's input device ran in triode, and the absval bench read 3.15%
+  and 20.5 nA at typical, 1.91% and 9.6 nA at slow_cold and 54.7% and
+  332 nA at fast_hot (absval bench, schematic). IABS is now set by an NMOS
+  VGS instead: a sense device on IABS is mirrored ten times onto the gate
+  line, so IABS moves about 0.1 V over the input range and about 0.25 V
+  between corners (records, absolute-value rows, attempt 7).
+
+35. Pass device leaks at fast_hot
+=================================
+
+What failed
+  With one 40/0.13 um pass device, 9.0% and 52 nA of error reached the
+  fan-out on the negative side at fast_hot. Longer devices leaked more:
+  51% with 80/0.25 um, 80% with 80/0.5 um and 211% with 160/1 um (scratch
+  DC deck as in entry 33, fast_hot, schematic).
+
+Cause
+  At 85 C on the fast corner a long NMOS conducts at VGS = 0 (entry 26),
+  and a short one loses threshold to DIBL at 0.45 V of VDS, so the pass
+  device carries several times what its diode-connected replica predicts.
+
+Fix
+  Two short devices in series on GN, so that the upper one takes the VDS,
+  and a replica built as the same stack: 5.0% and 28 nA on the negative
+  side in the same deck. The rest of the fast_hot error is the P units'
+  leakage and the amplifier's offset (entry 36).
+
+36. Level shifters crushed at slow_cold
+=======================================
+
+What failed
+  IIN sat 15 mV above VREF at zero input at slow_cold, 7.5 nA through the
+  source's 2 MOhm, with vrs and xs at 18 and 23 mV (scratch DC deck as in
+  entry 33, pass-device revision, slow_cold, schematic).
+
+Cause
+  One NMOS VGS and one PMOS VSG at 30 nA add up to 0.58 V at slow_cold, so
+  the shifter bias devices XLS1 and XLS2 run in triode at unequal VDS. The
+  landed conveyor has the same shifters.
+
+Fix
+  Shifter and branch devices four times wider, which lowers both shifts and
+  leaves the branch currents unchanged because the translinear ratio holds.
+  The slow_cold DC error fell from 1.71% and 8.5 nA to 1.23% and 6.1 nA and
+  the offset to 13.7 mV at its worst point (same deck). Not landed, with
+  the rest of attempt 7.
+
+37. Capacitor on the fan-out input
+==================================
+
+What failed
+  With IABS near 0.2 to 0.35 V the NMOS capacitor XCX is depleted. As a
+  PMOS capacitor to VDD it lifted IABS with the supply ramp, the gate line
+  jumped to 0.32 V 1.3 us into the ramp, SUM7 went to -38 mV and the sign
+  run stopped with a time step too small at 1.54 us on the comparator node
+  xc7_mid (sign bench, slow_cold, schematic).
+
+Cause
+  A capacitor from IABS to VDD couples the supply ramp into the node that
+  sets every fan-out current.
+
+Fix
+  A MIM capacitor to ground. The power-up then passes (same bench).
+
+38. Replica on IABS closes a positive loop
+==========================================
+
+What failed
+  With the N replica's source on IABS, the conveyor's return ratio was
+  -180 degrees at 1 Hz at zero, -50 nA, -0.5 uA and -12 uA, its phase
+  rising as the gain fell, and -261.6 degrees at +12 uA (stability bench,
+  typical, schematic).
+
+Cause
+  The P copy feeds IABS, IABS lifts the replica and VBN, and XFN then pulls
+  GP down and the P copy up: a local positive loop that the break at IIN
+  leaves closed.
+
+Fix
+  The replica sits on ir, a fixed copy of the fan-out input level at idle.
+  With 2.4 pF on IABS the conveyor then holds 65 degrees or more at
+  typical except at +12 uA (-275.7 degrees), where the pass device's
+  source sees the poorly damped fan-out loop (entry 39), and 40.4 degrees
+  or more at slow_cold. With 9.6 pF on IABS it holds 63.7 degrees or more
+  at typical and 70.9 at fast_hot (stability bench, schematic).
+
+39. Fan-out gate line driven by a current source
+================================================
+
+What failed
+  With the ten-times mirror driving the gate line, the fan-out loop held
+  1.8 degrees at +12 uA and 27 degrees at -0.5 uA at typical with 2.4 pF on
+  IABS, and 26.2 and 40.4 degrees at -12 uA at typical and fast_hot with
+  9.6 pF (stability bench, schematic).
+
+Cause
+  The mirror drives the gate line as a current source, so the line's only
+  conductance is XMA, a W/L 4 device in strong inversion. The old follower
+  XN1 gave the line about five times that conductance, and the gate-line
+  pole now falls near the crossover.
+
+Fix
+  Open. The gate line needs a low-impedance drive again, for example the
+  follower XN1 fed from a current-mode level shift that keeps IABS low.
+
+40. GN ceiling on large positive steps at slow_cold
+===================================================
+
+What failed
+  On a step from zero to +12 uA at slow_cold IIN rose to 1.5 V and stayed
+  there for microseconds, while GN stopped at 0.90 to 0.93 V against the
+  0.94 to 1.0 V that the pass device needed (scratch transient of the sign
+  bench's macro with a step at 6 us, slow_cold, schematic). VBP was still
+  at 1.02 V 6 us after power-up, against 0.48 V in DC.
+
+Cause
+  The pass device needs GN one pass VGS above IABS, about 0.9 V at 12 uA
+  and 1.08 V. GN rises only through XFP, whose gate VBP settles from the
+  supply ramp through a 2 nA replica in tens of microseconds.
+
+Fix
+  Partial. A lower IABS and a wider pass stack bring GN to 0.87 V at 12 uA
+  in DC at slow_cold, and the slow_cold sign run completes with one wrong
+  decision (records, absolute-value rows, attempt 7). The settling of VBP
+  is open; a capacitor from VBP to ground only moved the error to the
+  other side.
