@@ -743,8 +743,8 @@ Fix
   fan-out's input device ran in triode, and the absval bench read 3.15%
   and 20.5 nA at typical, 1.91% and 9.6 nA at slow_cold and 54.7% and
   332 nA at fast_hot (absval bench, schematic). IABS is now set by an NMOS
-  VGS instead: a sense device on IABS is mirrored ten times onto the gate
-  line, so IABS moves about 0.1 V over the input range and about 0.25 V
+  VGS instead. A sense device on IABS is mirrored ten times onto the
+  gate line, so IABS moves about 0.1 V over the input range and about 0.25 V
   between corners (records, absolute-value rows, attempt 7).
 
 35. Pass device leaks at fast_hot
@@ -763,8 +763,8 @@ Cause
 
 Fix
   Two short devices in series on GN, so that the upper one takes the VDS,
-  and a replica built as the same stack: 5.0% and 28 nA on the negative
-  side in the same deck. The rest of the fast_hot error is the P units'
+  and a replica built as the same stack, which gave 5.0% and 28 nA on the
+  negative side in the same deck. The rest of the fast_hot error is the P units'
   leakage and the amplifier's offset (entry 36).
 
 36. Level shifters crushed at slow_cold
@@ -815,8 +815,8 @@ What failed
 
 Cause
   The P copy feeds IABS, IABS lifts the replica and VBN, and XFN then pulls
-  GP down and the P copy up: a local positive loop that the break at IIN
-  leaves closed.
+  GP down and the P copy up. That local positive loop does not pass IIN,
+  so the break at IIN leaves it closed.
 
 Fix
   The replica sits on ir, a fixed copy of the fan-out input level at idle.
@@ -864,5 +864,6 @@ Fix
   Partial. A lower IABS and a wider pass stack bring GN to 0.87 V at 12 uA
   in DC at slow_cold, and the slow_cold sign run completes with one wrong
   decision (records, absolute-value rows, attempt 7). The settling of VBP
-  is open; a capacitor from VBP to ground only moved the error to the
-  other side.
+  is open. With capacitors from VBP to ground and from VBN to VDD, VBP
+  approached from below instead, and IIN stood at 1.0 V at zero input
+  until it had settled (same transient).
