@@ -764,8 +764,8 @@ Cause
 Fix
   Two short devices in series on GN, so that the upper one takes the VDS,
   and a replica built as the same stack, which gave 5.0% and 28 nA on the
-  negative side in the same deck. The rest of the fast_hot error is the P units'
-  leakage and the amplifier's offset (entry 36).
+  negative side in the same deck. The rest of the fast_hot error is the P
+  units' leakage and the amplifier's offset (entry 36).
 
 36. Level shifters crushed at slow_cold
 =======================================
@@ -838,8 +838,8 @@ What failed
 Cause
   The mirror drives the gate line as a current source, so the line's only
   conductance is XMA, a W/L 4 device in strong inversion. The old follower
-  XN1 gave the line about five times that conductance, and the gate-line
-  pole now falls near the crossover.
+  XN1 gave the line several times that conductance, and the gate-line pole
+  now falls near the crossover.
 
 Fix
   Open. The gate line needs a low-impedance drive again, for example the
@@ -851,9 +851,9 @@ Fix
 What failed
   On a step from zero to +12 uA at slow_cold IIN rose to 1.5 V and stayed
   there for microseconds, while GN stopped at 0.90 to 0.93 V against the
-  0.94 to 1.0 V that the pass device needed (scratch transient of the sign
+  0.98 to 1.0 V that the pass device needed (scratch transient of the sign
   bench's macro with a step at 6 us, slow_cold, schematic). VBP was still
-  at 1.02 V 6 us after power-up, against 0.48 V in DC.
+  at 1.02 V 6 us after power-up, against 0.48 V in DC at +12 uA.
 
 Cause
   The pass device needs GN one pass VGS above IABS, about 0.9 V at 12 uA
@@ -862,8 +862,8 @@ Cause
 
 Fix
   Partial. A lower IABS and a wider pass stack bring GN to 0.87 V at 12 uA
-  in DC at slow_cold, and the slow_cold sign run completes with one wrong
-  decision (records, absolute-value rows, attempt 7). The settling of VBP
-  is open. With capacitors from VBP to ground and from VBN to VDD, VBP
-  approached from below instead, and IIN stood at 1.0 V at zero input
+  in DC at slow_cold, and the slow_cold sign run completes with one or two
+  wrong decisions (records, absolute-value rows, attempt 7). The settling
+  of VBP is open. With capacitors from VBP to ground and from VBN to VDD,
+  VBP approached from below instead, and IIN stood at 1.0 V at zero input
   until it had settled (same transient).
