@@ -46,8 +46,11 @@ XMB    GN     db     VSS    VSS  sg13_lv_nmos w=1u     l=4u          ad=0.34p as
 *==============================================================================
 
 * floating pair
-XFN    GP     VBN    GN     VSS  sg13_lv_nmos w=2u     l=1u          ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XFP    GN     VBP    GP     VDD  sg13_lv_pmos w=4u     l=1u          ad=1.36p as=1.36p pd=8.68u ps=8.68u
+* Small, with its replicas, because VBN and VBP charge from 1 to 2 nA after
+* power-up: at a quarter of the first size they settle in about 14 us at
+* slow_cold instead of 28 us.
+XFN    GP     VBN    GN     VSS  sg13_lv_nmos w=0.5u   l=1u          ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XFP    GN     VBP    GP     VDD  sg13_lv_pmos w=1u     l=1u          ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * replica stacks
 * Product law: idle per output unit is I_rep^2 / (4 I_float), about 0.16 nA (N)
@@ -61,7 +64,7 @@ XIRN5  irn5   PBA    irn6   irn6 sg13_lv_pmos w=0.15u  l=10u         ad=0.051p a
 XIRN6  irn6   PBA    irn7   irn7 sg13_lv_pmos w=0.15u  l=10u         ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XIRN7  irn7   PBA    irn8   irn8 sg13_lv_pmos w=0.15u  l=10u         ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XIRN8  irn8   PBA    VDD    VDD  sg13_lv_pmos w=0.15u  l=10u         ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XRFN   VBN    VBN    rn     VSS  sg13_lv_nmos w=8u     l=1u          ad=2.72p as=2.72p pd=16.68u ps=16.68u       $ 4x the floating device
+XRFN   VBN    VBN    rn     VSS  sg13_lv_nmos w=2u     l=1u          ad=0.68p as=0.68p pd=4.68u ps=4.68u         $ 4x the floating device
 XRN    rn     rn     VSS    VSS  sg13_lv_nmos w=1u     l=0.13u       ad=0.34p as=0.34p pd=2.68u ps=2.68u         $ one output unit
 XIRQ0  rq     PBA    irq1   irq1 sg13_lv_pmos w=0.15u  l=10u         ad=0.051p as=0.051p pd=0.98u ps=0.98u       $ about 1.2 nA, nine in series, each in its own well
 XIRQ1  irq1   PBA    irq2   irq2 sg13_lv_pmos w=0.15u  l=10u         ad=0.051p as=0.051p pd=0.98u ps=0.98u
@@ -74,7 +77,7 @@ XIRQ7  irq7   PBA    irq8   irq8 sg13_lv_pmos w=0.15u  l=10u         ad=0.051p a
 XIRQ8  irq8   PBA    VDD    VDD  sg13_lv_pmos w=0.15u  l=10u         ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XRQ    rq     rq     VSS    VSS  sg13_lv_nmos w=1u     l=4u          ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XIRP   VBP    rq     VSS    VSS  sg13_lv_nmos w=1.4u   l=4u          ad=0.476p as=0.476p pd=3.48u ps=3.48u       $ about 2 nA, sets the P idle
-XRFP   VBP    VBP    rp     VDD  sg13_lv_pmos w=16u    l=1u          ad=5.44p as=5.44p pd=32.68u ps=32.68u       $ 4x the floating device
+XRFP   VBP    VBP    rp     VDD  sg13_lv_pmos w=4u     l=1u          ad=1.36p as=1.36p pd=8.68u ps=8.68u         $ 4x the floating device
 XRP    rp     rp     VDD    VDD  sg13_lv_pmos w=2u     l=0.5u        ad=0.68p as=0.68p pd=4.68u ps=4.68u         $ one output unit
 
 * start-up clamp
