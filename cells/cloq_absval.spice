@@ -47,7 +47,7 @@ XMB    GN     db     VSS    VSS  sg13_lv_nmos w=1u     l=4u          ad=0.34p as
 
 * floating pair
 * Small, with its replicas, because VBN and VBP charge from 1 to 2 nA after
-* power-up: at a quarter of the first size they settle in about 14 us at
+* power-up: at a quarter of the first size they settle in about 16 us at
 * slow_cold instead of 28 us.
 XFN    GP     VBN    GN     VSS  sg13_lv_nmos w=0.5u   l=1u          ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XFP    GN     VBP    GP     VDD  sg13_lv_pmos w=1u     l=1u          ad=0.34p as=0.34p pd=2.68u ps=2.68u

@@ -924,3 +924,29 @@ Fix
   of VBP is open. With capacitors from VBP to ground and from VBN to VDD,
   VBP approached from below instead, and IIN stood at 1.0 V at zero input
   until it had settled (same transient).
+
+43. Class-AB bias settled long after power-up
+=============================================
+
+What failed
+  At slow_cold SIGN stayed low at the foot of the positive ramp, from 50
+  to 55 nA, 19.5 to 22.5 us into the run (system bench, seven wrong
+  codes), and on the sign bench's first step to +50 nA at 13 us.
+
+Cause
+  VBN and VBP, the gates of the floating pair, are set by 1.2 and 2 nA
+  replicas into diodes four times the floating devices, about 80 and
+  160 fF of gate. After the 2 us supply ramp VBN stayed near 60 mV and
+  VBP near 1.02 V for about 10 us and reached their operating points,
+  0.43 and 0.51 V, only after about 28 us (sign bench's transient with
+  the bias nodes saved, slow_cold, schematic). Until then the class-AB
+  stage held GN near ground and could not sink a small positive input.
+
+Fix
+  The floating pair and its replica diodes at a quarter of their size,
+  the ratio between them unchanged, so the same replica currents settle
+  VBN and VBP in about 16 us. The ramp then reads every code right at
+  every corner (system bench), and the leakage that reaches the fan-out
+  at fast_hot falls from 60.9 to 43.2 nA. The sign bench still steps 11 us
+  after the ramp, before the bias has settled, and reads three wrong
+  signs at slow_cold (records, absolute-value rows, attempt 8).
