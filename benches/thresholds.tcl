@@ -57,8 +57,19 @@ set vdd [spice::corner_vdd]
 lassign [trim::search] code half code_pos code_neg mid_pos4 mid_neg4
 
 lassign [sweep::window_currents [concat $measure::thresholds_ua [lmap t $measure::thresholds_ua {expr {-$t}}]]] currents ranges
-lassign [sweep::clamped_path $currents [expr {$vdd / 2.0}]] order conductances levels places
-spice::run sweep [spice::header] [sweep_deck $vdd $code $half $order $conductances $levels]
+# At a few mismatch samples one point of the sweep has no operating point
+# that Newton, gmin or source stepping can reach (fast_hot, sample 7, at
+# 0.475 uA). The sweep is then run once more on points 0.2% higher, which
+# moves every trip window by far less than its step.
+set retries 0
+while 1 {
+  lassign [sweep::clamped_path $currents [expr {$vdd / 2.0}]] order conductances levels places
+  if {![catch {spice::run sweep [spice::header] [sweep_deck $vdd $code $half $order $conductances $levels]} message]} break
+  if {[incr retries] > 1} {
+    error $message
+  }
+  set currents [lmap current $currents {expr {$current * 1.002}}]
+}
 set swept [measure::read_table [file join [spice::env SIGNOFF_DIR] sweep]]
 if {[llength $swept] != [llength $order]} {
   error "sweep has [llength $swept] points, not [llength $order]"
@@ -95,5 +106,6 @@ puts "trim_code = $code"
 puts "trim_half = $half"
 puts "dc_points = [expr {$trim::points + [llength $order]}]"
 puts "trips_outside_windows = $outside"
+puts "sweep_retries = $retries"
 puts [format "error_pct = %.4f" [measure::worst_error_pct $trimmed $nominal]]
 puts [format "untrimmed_error_pct = %.4f" [measure::worst_error_pct $untrimmed $nominal]]

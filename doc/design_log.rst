@@ -722,12 +722,17 @@ Cause
 Fix
   The sweep clamps every summing node at the top of the positive windows
   (a bench conductance to a level, both set by table of the sweep's
-  control voltage), crosses zero with the nodes held, in steps of 1.6
+  control voltage), crosses zero with the nodes held, in steps of 1.7
   down to 2 nA, and releases the clamps at the start of the negative
-  windows. The clamps carry no current at the points read. The search
+  windows. It also starts with the nodes held, because at fast_hot,
+  sample 7, the cold operating point with the comparators free did not
+  converge, and where one point of a sweep has no reachable operating
+  point at all (the same sample at 0.475 uA) the sweep runs once more on
+  points 0.2% higher and prints the retry. The clamps carry no current at
+  the points read. The search
   holds every node at VDD/2 throughout and reads threshold 4 where node 4
   passes that level, from two inputs of each sign. One cold operating
-  point per sweep remains, 399 DC points in all. The trip windows step
+  point per sweep remains, 398 DC points in all. The trip windows step
   1% from 2 to 5%, so a trip near the limit is read to 0.5%. Trips and
   codes at typical are unchanged, and the bench takes 46, 80 and 41 s of
   CPU at typical, slow_cold and fast_hot (thresholds bench, extracted

@@ -93,7 +93,7 @@ test windows-garbled {a centre of zero fails} -body {
 } -returnCodes error -match glob -result {bad window centre*}
 
 # paths through zero
-test held-path {a held path joins the signs through zero in steps of at most 1.6} -body {
+test held-path {a held path joins the signs through zero in steps of at most 1.7} -body {
   lassign [sweep::held_path {2.5e-6 3.7e-6 -2.5e-6 -3.7e-6}] order places
   set back [lmap place $places {lindex $order $place}]
   set worst 0.0
@@ -102,36 +102,40 @@ test held-path {a held path joins the signs through zero in steps of at most 1.6
       set worst [expr {max($worst, max($a / $b, $b / $a))}]
     }
   }
-  list $back [lrange $order 0 2] [expr {[lsearch -real $order 0.0] > 1}] [expr {$worst <= 1.6 + 1e-9}] \
-    [expr {abs([lindex $order end-2]) < 2.5e-6}]
-} -result {{2.5e-6 3.7e-6 -2.5e-6 -3.7e-6} {2.5e-6 3.7e-6 2.3125e-6} 1 1 1}
+  list $back [lrange $order 0 1] [near [lindex $order 2] [expr {3.7e-6 / 1.7}] 1e-15] [expr {[lsearch -real $order 0.0] > 1}] \
+    [expr {$worst <= 1.7 + 1e-9}] [expr {$worst > 1.6}] [expr {abs([lindex $order end-2]) < 2.5e-6}]
+} -result {{2.5e-6 3.7e-6 -2.5e-6 -3.7e-6} {2.5e-6 3.7e-6} 1 1 1 1 1}
 
 test held-path-one-sign {one sign needs no bridge} -body {
   sweep::held_path {-1e-6 -2e-6}
 } -result {{-1e-6 -2e-6} {0 1}}
 
-test clamped-path {clamps engage at the top, hold across zero and release at the start} -body {
+test clamped-path {clamps start held, engage at the top, hold across zero and release at the start} -body {
   lassign [sweep::clamped_path {1e-6 2e-6 -1e-6 -2e-6} 0.6] order conductances levels places
   set back [lmap place $places {lindex $order $place}]
   set read [lmap place $places {lindex $conductances $place}]
-  set held [lsearch -all -real $conductances 1e-3]
-  set first [lindex $held 0]
-  set last [lindex $held end]
-  set engage [lrange $conductances 2 [expr {$first - 1}]]
-  set release [lrange $conductances [expr {$last + 1}] end-2]
+  lassign $places p0 p1 p2 p3
+  set start [lrange $conductances 0 [expr {$p0 - 1}]]
+  set between [lrange $conductances [expr {$p1 + 1}] [expr {$p2 - 1}]]
+  set held [lsearch -all -real $between 1e-3]
+  set engage [lrange $between 0 [expr {[lindex $held 0] - 1}]]
+  set release [lrange $between [expr {[lindex $held end] + 1}] end]
   set zero [lsearch -real $order 0.0]
-  list $back $read [expr {[lsort -real $engage] eq $engage}] [expr {[lsort -real -decreasing $release] eq $release}] \
-    [lindex $order $first] [near [lindex $levels $first] 0.0 1e-12] [near [lindex $levels $last] 0.6 1e-12] \
-    [expr {$zero > $first && $zero < $last}] [lindex $order $last] [expr {[lindex $conductances end-2] < 1e-7}]
-} -result {{1e-6 2e-6 -1e-6 -2e-6} {0.0 0.0 0.0 0.0} 1 1 2e-6 1 1 1 -1e-6 1}
+  list $back $read [lindex $start 0] [expr {[lsort -real -decreasing $start] eq $start}] [expr {[lindex $start end] < 1e-7}] \
+    [lsort -unique [lrange $order 0 $p0]] [expr {[lsort -real $engage] eq $engage}] \
+    [expr {[lsort -real -decreasing $release] eq $release}] [expr {[lindex $release end] < 1e-7}] \
+    [lindex $order [expr {$p1 + 1 + [lindex $held 0]}]] [near [lindex $levels [expr {$p1 + 1 + [lindex $held 0]}]] 0.0 1e-12] \
+    [near [lindex $levels [expr {$p2 - 1}]] 0.6 1e-12] [expr {$zero > $p1 && $zero < $p2}] [lindex $order [expr {$p2 - 1}]]
+} -result {{1e-6 2e-6 -1e-6 -2e-6} {0.0 0.0 0.0 0.0} 1e-3 1 1 1e-6 1 1 1 2e-6 1 1 1 -1e-6}
 
-test clamped-path-level-steps {the level moves in steps of at most 0.15 V} -body {
+test clamped-path-level-steps {the level moves in steps of at most 0.15 V while the clamps engage} -body {
   lassign [sweep::clamped_path {1e-6 -1e-6} 0.66] order conductances levels places
   set worst 0.0
-  foreach a [lrange $levels 0 end-1] b [lrange $levels 1 end] {
-    set worst [expr {max($worst, abs($b - $a))}]
+  set first [expr {[lindex $places 0] + 1}]
+  for {set i $first} {$i < [lindex $places 1] - 1} {incr i} {
+    set worst [expr {max($worst, abs([lindex $levels [expr {$i + 1}]] - [lindex $levels $i]))}]
   }
-  list [expr {$worst <= 0.15 + 1e-12}] [expr {$worst > 0.1}] [near [lindex $levels end] 0.66 1e-12]
+  list [expr {$worst <= 0.15 + 1e-12}] [expr {$worst > 0.1}] [near [lindex $levels [expr {[lindex $places 1] - 1}]] 0.66 1e-12]
 } -result {1 1 1}
 
 test clamped-path-garbled {a bad level, a zero current or a third sign fails} -body {

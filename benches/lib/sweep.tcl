@@ -15,7 +15,7 @@ namespace eval sweep {
   variable fill_ratio        1.1
   variable clamp_conductance 1e-3
   variable clamp_start       1e-8
-  variable bridge_ratio      1.6
+  variable bridge_ratio      1.7
   variable level_step        0.15
   variable bridge_floor      2e-9
 }
@@ -191,7 +191,10 @@ proc sweep::held_path {currents} {
 # every summing node at the top of the first sign (conductance raised in
 # steps of 8, then the level moved from 0 to the given one in steps of at
 # most level_step), crosses zero on the bridge with the nodes held, and
-# releases the clamps in steps of 8 at the start of the second sign.
+# releases the clamps in steps of 8 at the start of the second sign. It
+# also starts with the nodes held and releases them before the first point
+# read, because at some mismatch samples the cold operating point with the
+# comparators free does not converge.
 # Returns the currents, clamp conductances and levels in path order and,
 # for each current given, its place on the path.
 proc sweep::clamped_path {currents level} {
@@ -207,7 +210,13 @@ proc sweep::clamped_path {currents level} {
     return [list $currents [lrepeat [llength $currents] 0.0] [lrepeat [llength $currents] 0.0] $places]
   }
 
+  # start held, released before the first point read
   set path {}
+  set first [lindex $currents 0]
+  for {set g $clamp_conductance} {$g > $clamp_start} {set g [expr {$g / 8}]} {
+    lappend path [list $first $g $level]
+  }
+  set offset_first [llength $path]
   foreach current [lrange $currents 0 [expr {$split - 1}]] {
     lappend path [list $current 0.0 0.0]
   }
@@ -236,7 +245,8 @@ proc sweep::clamped_path {currents level} {
   foreach current [lrange $currents $split end] {
     lappend path [list $current 0.0 $level]
   }
-  set places [concat [lrange $places 0 [expr {$split - 1}]] [lmap place [lrange $places $split end] {expr {$place + $offset}}]]
+  set places [concat [lmap place [lrange $places 0 [expr {$split - 1}]] {expr {$place + $offset_first}}] \
+    [lmap place [lrange $places $split end] {expr {$place + $offset}}]]
 
   return [list [lmap point $path {lindex $point 0}] [lmap point $path {lindex $point 1}] \
     [lmap point $path {lindex $point 2}] $places]
