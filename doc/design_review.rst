@@ -123,18 +123,20 @@ extracted from its layout, unless a scratch deck is named.
        three ratios for 0.38% sigma reached 0.6 to 1.1% in a scratch deck
        but left the 50 nA points unsettled, so it was not landed
        (records/threshold_error.rst, attempt 3 and analysis).
-     - thresholds bench, 20 samples at each corner: 7, 2 and none met at
-       typical, slow_cold and fast_hot, four samples beyond the 20%
-       windows (open, listed). The absval
-       bench prints the asymmetry: 0.73, 1.02 and 0.92% at 0.5, 3 and
-       9 uA at typical, sigma 13.8, 12.4 and 10.3% over 20 samples.
+     - thresholds bench, 20 samples at each corner: 7, 3 and none met at
+       typical, slow_cold and fast_hot, three trips beyond the 20%
+       windows (open, listed). The absval bench prints the asymmetry:
+       0.66, 1.01 and 0.91% at 0.5, 3 and 9 uA at typical; sigma 13.8,
+       12.4 and 10.3% over 20 samples before the conveyor change of design
+       log 43, which leaves the output units as they were.
    * - DR10
      - 56.6 nA into the fan-out at zero input at fast_hot.
      - high
      - Found: N units with L of 1 um or more conduct 10 to 30 nA per
        square at zero VGS at 85 C (design log 26). Not fixed.
-     - absval bench: 60.9 nA at fast_hot, 4.0 and 3.3 nA at typical and
-       slow_cold (open, listed); crossed corners in
+     - absval bench: 43.2 nA at fast_hot, 4.6 and 5.4 nA at typical and
+       slow_cold, after the floating pair was made smaller (design log 43;
+       60.9 nA before); open, listed. Crossed corners in
        records/crossed_corners.rst.
    * - DR11
      - The conveyor's return ratio reads -180 degrees at low frequency at
@@ -147,7 +149,7 @@ extracted from its layout, unless a scratch deck is named.
        low frequency.
      - ``tests/measure.test`` and ``tests/loop.test`` (inverted loop,
        right-half-plane pole, breaks by name and by rule; passed);
-       stability bench: conveyor 50.5, 51.6 and 48.2 degrees at +12 uA.
+       stability bench: conveyor 50.6, 51.7 and 48.3 degrees at +12 uA.
        The sign runs with 12 uA steps complete at every corner.
    * - DR12
      - The ladder buffer was opened at the gate of a diode-connected
@@ -166,9 +168,9 @@ extracted from its layout, unless a scratch deck is named.
      - high
      - Fan-out follower at about 25 uA plus seven times IABS, 1.2 pF on
        IABS.
-     - decision bench: 1.75 us at typical and 1.46 us at fast_hot; both
-       0.55 uA steps undecided at slow_cold, where the conveyor settles
-       IIN slowly (open, listed).
+     - decision bench: 1.71 us at typical and 1.67 us at fast_hot; at
+       slow_cold the step to -0.55 uA stays undecided, where the conveyor
+       settles IIN slowly (open, listed).
    * - DR14
      - At slow_cold the sign and ramp runs stopped with a time step too
        small after large steps, and wrong codes followed sign reversals.
@@ -177,8 +179,10 @@ extracted from its layout, unless a scratch deck is named.
        and GN can only rise through XFP (design log 29). The runs now
        complete; the drive that fixes the decisions doubles the idle and
        was not landed.
-     - sign bench: 2 wrong signs at slow_cold; system bench: 7 wrong codes
-       at slow_cold, none at typical or fast_hot (open, listed).
+     - system bench: no wrong code at any corner, after the class-AB bias
+       was made to settle within about 16 us of power-up (design log 43;
+       7 wrong codes at slow_cold before). Sign bench: 3 wrong signs at
+       slow_cold (open, listed).
    * - DR15
      - absval error 4.8% at slow_cold, the fold out of saturation at
        12 uA and 1.08 V.
@@ -191,11 +195,15 @@ extracted from its layout, unless a scratch deck is named.
      - One CI run took about 400 CPU minutes, over 200 in the thresholds
        bench's 60 mismatch runs.
      - high
-     - The thresholds bench no longer steps the trim code (design log 32):
-       470 DC points and four gmin steppings, about 110 s a run on the
-       extracted core.
-     - CPU total of ``make test`` in the README: 249 to 312 CPU minutes,
-       still over the 150 planned (open, listed as ci_cpu_budget).
+     - The thresholds bench no longer steps the trim code (design log 32)
+       and crosses zero with its summing nodes clamped: 398 DC points and
+       one cold operating point per sweep, 45 to 80 s a run on the
+       extracted core (design log 33). The sign and absval benches hold
+       the conveyor and fan-out alone (design log 34), and the stability
+       bench takes every operating point from one sweep.
+     - CPU total of ``make test`` in the README: 168 CPU minutes and 28
+       minutes on 8 cores, still over the 150 planned (open, listed as
+       ci_cpu_budget).
    * - DR17
      - IMASTER joined NB through a 1 mOhm ideal resistor.
      - low

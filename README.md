@@ -48,30 +48,33 @@ SIGNOFF OPEN on `signoff/cloq.toml` and SIGNOFF PASS on
 
 | Row | Limit | typical | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
-| Absolute-value error, 0.5 to 12 uA | 2% | 1.10% | 3.88% | 8.06% | open |
-| Absolute-value error below 0.5 uA | 10 nA | 4.0 nA | 3.3 nA | 60.9 nA | open |
-| Wrong signs from 50 nA up | 0 | 0 | 2 | 0 | open |
+| Absolute-value error, 0.5 to 12 uA | 2% | 1.08% | 3.88% | 4.46% | open |
+| Absolute-value error below 0.5 uA | 10 nA | 4.6 nA | 5.4 nA | 43.2 nA | open |
+| Wrong signs from 50 nA up | 0 | 0 | 3 | 0 | open |
 | Smallest loop phase margin | 45 deg | -70.3 | -70.1 | -71.0 | open |
-| Threshold error after trim | 4% | 1.25% | 3.75% | 10.0% | open |
-| Threshold error after trim, 20 mismatch samples | 4% | 20% or more, 7 met | 20% or more, 2 met | 20% or more, none met | open |
-| Threshold error before trim, nominal run (printed) | none | 2.70% | 2.68% | 11.8% | stretch |
-| Decision time, step to 1.1 x each threshold | 2 us | 1.75 us | 4 us or more | 1.46 us | open |
+| Threshold error after trim | 4% | 1.25% | 3.5% | 6.0% | open |
+| Threshold error after trim, 20 mismatch samples | 4% | 16%, 7 met | 20% or more, 3 met | 20% or more, none met | open |
+| Threshold error before trim, nominal run (printed) | none | 2.70% | 2.70% | 7.84% | stretch |
+| Decision time, step to 1.1 x each threshold | 2 us | 1.71 us | 4 us or more | 1.67 us | open |
 | Wrong codes on a ramp of both signs, typical | 0 | 0 | | | met |
-| Wrong codes on a ramp of both signs, every corner | 0 | 0 | 7 | 0 | open |
+| Wrong codes on a ramp of both signs, every corner | 0 | 0 | 0 | 0 | met |
 | Supply current, 9 uA in | 300 uA | 166.2 uA | | | met |
 | Drawn core alone, decision time (cloq_core) | 2 us | 1.12 us | 1.53 us | 0.97 us | met |
 | Model transitions against the transistors | 2% | not built | | | open |
 | Trim logic bench, reset test, OpenROAD flow | 0, 0, slack 0 | not built | | | open |
 
 The loop margin fails only on the fold mirror's loop at +12 uA; every other
-loop holds 48.2 degrees or more (conveyor 48.2, fan-out 50.3, ladder
-reference 74.7, ladder buffer 84.4, each the worst over the corners). The
-trim search by `cloq_trim` in d_cosim finds code 18 with HALF clear at every
-corner. The core is 148,406 um2, with zero DRC errors and an LVS match, and
-the planted layout fault fails LVS. The conveyor limits most rows: its
-output units leave a sign asymmetry of about 13% sigma, its N units leak at
-85 C, and its small-signal drive is slow at -20 C. The records under
-`records/` keep every attempt with its figure and the reason it missed.
+loop holds 48.3 degrees or more (conveyor 48.3, fan-out 50.3, each the
+worst over the corners). The trim search by `cloq_trim` in d_cosim finds
+code 18 with HALF clear at every corner, and the ramp reads every code
+right at every corner. The thresholds bench reads a trip to 0.25% within 2%
+of its nominal and to 0.5% from 2 to 5%. The core is 148,406 um2, with zero
+DRC errors and an LVS match, and the planted layout fault fails LVS. The
+conveyor limits every open row: its output units leave a sign asymmetry of
+about 13% sigma, its N units leak at 85 C, and its small-signal drive is
+slow at -20 C. The records under `records/` keep every attempt with its
+figure and the reason it missed, and `records/crossed_corners.rst` the
+crossed corners.
 
 ## 2 Pins and calibration
 
@@ -134,11 +137,13 @@ command, which judges the design against `signoff/cloq.limits.toml` and
 ## 5 CI time
 
 The last full run of `.ci/run` (`make test` in a clean clone, with an empty
-HOME) ended with 8 passed, 0 failed, and took 312 CPU minutes (user plus
-system) and 52 minutes on 8 cores. The crossed corners ran on the same
-machine during its first quarter, which inflates the CPU figure; a
-`signoff run` of both configurations alone took 249 CPU minutes and 38
-minutes. Either is well over the 150 CPU minutes that keep CI within 120
-minutes on 2 cores. The 63 runs of the thresholds bench take about 120 of
-them, and the decision, system and sign transients about 70. The overrun
-stands in `signoff/pending` as ci_cpu_budget.
+HOME, on 8 cores) ended with 8 passed, 0 failed, and took 168 CPU minutes
+(user plus system) and 28 minutes. That is over the 150 CPU minutes that
+keep CI within 120 minutes on 2 cores, and stands in `signoff/pending` as
+ci_cpu_budget. Timed one at a time, the thresholds bench takes 45 to 80 s
+of CPU at one corner and runs 66 times (three corners, 60 mismatch samples
+and the fan-out fault), about 70 CPU minutes with eight cores loaded. The
+transients of the whole macro take most of the rest: the decision bench
+about 15 minutes at each corner, the system bench about 10, and the supply
+bench 3. Their cost lies in the comparator flips, 100 to 200 time points
+each on the extracted core, and in the power-up, about 1,800.
