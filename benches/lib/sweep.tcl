@@ -125,7 +125,6 @@ proc sweep::window_currents {centres {factors ""}} {
   return [list $currents $ranges]
 }
 
-
 # Sign groups of a list of sweep currents: the index where the second sign
 # starts, or the length of the list for one sign.
 proc sweep::sign_split {currents} {
