@@ -113,17 +113,14 @@ proc rising {magnitudes_ua sign} {
   for {set value 2e-9} {$value < [lindex $magnitudes_ua 0] * 1e-6 / 1.6} {set value [expr {$value * 1.6}]} {
     lappend values $value
   }
-  set saved $sweep::fill_ratio
-  set sweep::fill_ratio 1.03
-  lassign [sweep::window_currents [lmap magnitude $magnitudes_ua {expr {$sign * $magnitude}}] {1.0}] currents
-  set sweep::fill_ratio $saved
+  lassign [sweep::window_currents [lmap magnitude $magnitudes_ua {expr {$sign * $magnitude}}] {1.0} 1.03] currents
   return [concat [lmap value $values {expr {$sign * $value}}] $currents]
 }
 
 set magnitudes [lsort -real -unique [lmap point $points_ua {expr {abs($point)}}]]
 set magnitudes [lsearch -all -inline -not -exact -real $magnitudes 0.0]
-lassign [sweep::clamped_path [concat [rising $magnitudes 1] [rising $magnitudes -1]] [expr {$vdd / 2.0}]] \
-  order conductances levels places
+set swept [concat [rising $magnitudes 1] [rising $magnitudes -1]]
+lassign [sweep::clamped_path $swept [expr {$vdd / 2.0}]] order conductances levels places
 set order        [linsert $order 0 0.0]
 set conductances [linsert $conductances 0 0.0]
 set levels       [linsert $levels 0 0.0]
@@ -134,7 +131,6 @@ spice::run operating_points [spice::header] [point_deck $vdd $source "" [join $c
 set raw [measure::read_raw [file join $dir operating_points.raw]]
 
 # the sweep index of every stability point
-set swept [concat [rising $magnitudes 1] [rising $magnitudes -1]]
 foreach point $points_ua {
   set index($point) -1
   if {$point == 0} {

@@ -63,19 +63,24 @@ proc fixture::trim_pins {code half vdd} {
   return [join $lines \n]
 }
 
+# pwl table over the sweep index: index, value pairs joined by commas
+proc fixture::sweep_table {values} {
+  set table {}
+  set index 0
+  foreach value $values {
+    lappend table $index [format %.8g $value]
+    incr index
+  }
+  return [join $table {, }]
+}
+
 # signed source set by a DC sweep
 # The standard signed source whose current follows a table of the control
 # voltage ctl, one entry per sweep point; sweep ctl from 0 to the last index.
 proc fixture::swept_source {currents} {
-  set table {}
-  set index 0
-  foreach current $currents {
-    lappend table $index [format %.8g $current]
-    incr index
-  }
   return [join [list \
     "VCTL    ctl      0      0" \
-    "BSIG    vref     iin    I = pwl(v(ctl), [join $table {, }])" \
+    "BSIG    vref     iin    I = pwl(v(ctl), [sweep_table $currents])" \
     "RSIG    iin      vref   2meg" \
     "CSIG    iin      vref   200f" \
   ] \n]
@@ -91,17 +96,9 @@ proc fixture::clamps {conductances levels} {
   if {[llength $conductances] != [llength $levels] || [llength $levels] == 0} {
     error "clamp tables of [llength $conductances] and [llength $levels] points"
   }
-  foreach name {conductance level} values [list $conductances $levels] {
-    set table($name) {}
-    set index 0
-    foreach value $values {
-      lappend table($name) $index [format %.8g $value]
-      incr index
-    }
-  }
   set lines [list \
-    "BGCLAMP gclamp   0      V = pwl(v(ctl), [join $table(conductance) {, }])" \
-    "BLCLAMP lclamp   0      V = pwl(v(ctl), [join $table(level) {, }])" \
+    "BGCLAMP gclamp   0      V = pwl(v(ctl), [sweep_table $conductances])" \
+    "BLCLAMP lclamp   0      V = pwl(v(ctl), [sweep_table $levels])" \
   ]
   for {set k 1} {$k <= 7} {incr k} {
     lappend lines "BCLAMP$k xdut.sum$k 0 I = v(gclamp) * (v(xdut.sum$k) - v(lclamp))"

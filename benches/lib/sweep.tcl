@@ -54,11 +54,15 @@ proc sweep::window_factors {{span ""} {step ""} {outer_offsets ""}} {
 # centres: signed window centres in uA, grouped by sign in the order given.
 # The windows of one sign merge into one run of rising magnitude, where
 # windows overlap, and between windows the sweep adds filling points no
-# more than fill_ratio apart, because a large jump between DC points falls
-# back to a cold operating point. Returns the currents in A and
-# each window's index range, which may hold points of a neighbour.
-proc sweep::window_currents {centres {factors ""}} {
+# more than fill_ratio apart (or the ratio given), because a large jump
+# between DC points falls back to a cold operating point. Returns the
+# currents in A and each window's index range, which may hold points of a
+# neighbour.
+proc sweep::window_currents {centres {factors ""} {ratio ""}} {
   variable fill_ratio
+  if {$ratio eq ""} {
+    set ratio $fill_ratio
+  }
   if {[llength $centres] == 0} {
     error "no window centres"
   }
@@ -96,7 +100,7 @@ proc sweep::window_currents {centres {factors ""}} {
     set magnitudes [lsort -real -unique $magnitudes]
     set filled [lindex $magnitudes 0]
     foreach value [lrange $magnitudes 1 end] {
-      for {set fill [expr {[lindex $filled end] * $fill_ratio}]} {$fill < $value / 1.0001} {set fill [expr {$fill * $fill_ratio}]} {
+      for {set fill [expr {[lindex $filled end] * $ratio}]} {$fill < $value / 1.0001} {set fill [expr {$fill * $ratio}]} {
         lappend filled $fill
       }
       lappend filled $value

@@ -86,8 +86,8 @@ proc trim::search {} {
   set positive [lmap value $inputs_ua {expr {$value * 1e-6}}]
   set negative [lmap value $positive {expr {-$value}}]
   lassign [sweep::held_path [concat $positive $negative]] order places
-  set points [llength $order]
   set count [llength $order]
+  set points $count
   set lines [list \
     [fixture::supplies $vdd] \
     [fixture::swept_source $order] \
