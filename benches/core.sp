@@ -57,8 +57,8 @@ XCORE   vdd 0 vref imaster ncas nba pba pcas t4 t3 t2 t1 t0 th
 +       sum1 sum2 sum3 sum4 sum5 sum6 sum7
 +       above_n1 above_n2 above_n3 above_n4 above_n5 above_n6 above_n7 cloq_core
 
-* output loads, one flip-flop input each
-VFFCK   ffclk    0      0
+* output loads, one flip-flop input each, clocks held high
+VFFCK   ffclk    vdd    0
 XFF1    q1 qn1 ffclk above_n1 vdd vdd 0 sg13g2_dfrbp_1
 XFF2    q2 qn2 ffclk above_n2 vdd vdd 0 sg13g2_dfrbp_1
 XFF3    q3 qn3 ffclk above_n3 vdd vdd 0 sg13g2_dfrbp_1

@@ -46,8 +46,8 @@ VSUM6   sum6     0      DC {vdd/2} PWL(0 0 2u {vdd/2})
 VSUM7   sum7     0      DC {vdd/2} PWL(0 0 2u {vdd/2})
 CIABS   iabs     0      50f
 
-* output load
-VFFCK   ffclk    0      0
+* output load, its clock held high
+VFFCK   ffclk    vdd    0
 XFFS    q0 qn0 ffclk sign  vdd vdd 0 sg13g2_dfrbp_1
 
 .control

@@ -25,8 +25,8 @@ VT1     t1       0      0
 VT0     t0       0      0
 VTH     th       0      0
 
-* output loads
-VFFCK   ffclk    0      0
+* output loads, clocks held high
+VFFCK   ffclk    vdd    0
 XFFS    q0 qn0 ffclk sign  vdd vdd 0 sg13g2_dfrbp_1
 XFF2    q1 qn1 ffclk code2 vdd vdd 0 sg13g2_dfrbp_1
 XFF1    q2 qn2 ffclk code1 vdd vdd 0 sg13g2_dfrbp_1

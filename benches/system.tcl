@@ -85,7 +85,9 @@ proc search_run {} {
   set vdd 1.2
   set source [fixture::pwl {0 0 5e-6 0 5.02e-6 3e-6 74e-6 3e-6 74.02e-6 -3e-6}]
   set lines [logic_bench $vdd $source [pulses $vdd {8e-6 77e-6}] 0 0 0]
-  lappend lines ".control" "tran 50n [format %.6g [expr {$search_end + 0.5e-6}]] 0 50n"
+  # The logic reads SIGN and CODE[2] through its synchronisers 128 cycles
+  # after each DAC step, so an analog step may span several clock periods.
+  lappend lines ".control" "tran 50n [format %.6g [expr {$search_end + 0.5e-6}]] 0 200n"
   foreach {label time} [list first 73.5e-6 end $search_end] {
     foreach node {done half trim4 trim3 trim2 trim1 trim0} {
       lappend lines "meas tran ${node}_$label find v($node) at=[format %.6g $time]"
@@ -159,7 +161,9 @@ proc ramp_run {code half} {
   set vdd [spice::corner_vdd]
   set start 12e-6
   lassign [ramp_points $start] points duration
-  set stop [expr {$start + 2 * $duration + 12e-6}]
+  # The run ends with the negative ramp. The return to zero after it is
+  # never read and would cost about a tenth of the run.
+  set stop [expr {$start + 2 * $duration + 10e-6}]
 
   set lines [logic_bench $vdd [fixture::pwl $points] 0 [pulses $vdd {5e-6}] $code $half]
   lappend lines ".control" "tran 100n [format %.6g $stop] 0 200n" \

@@ -39,11 +39,12 @@ proc fixture::signed_source {pwl_text} {
 }
 
 # macro and its output loads
-# Each output drives one kit flip-flop D input; the flip-flops never clock.
+# Each output drives one kit flip-flop D input. The clocks are held high, so
+# the master latches stay closed and an edge at D moves only the input stage.
 proc fixture::macro {} {
   set lines [list \
     "XDUT    vdd 0 vref iin imaster trim4 trim3 trim2 trim1 trim0 half sign code2 code1 code0 cloq" \
-    "VFFCK   ffclk    0      0" \
+    "VFFCK   ffclk    vdd    0" \
   ]
   foreach pin {sign code2 code1 code0} {
     lappend lines "XFF_$pin ffq_$pin ffqn_$pin ffclk $pin vdd vdd 0 sg13g2_dfrbp_1"
