@@ -122,6 +122,7 @@ puts "trim_code = $code"
 puts "trim_half = $half"
 puts "trim_code_pos = $code_pos"
 puts "trim_code_neg = $code_neg"
+puts "search_retries = $trim::retries"
 puts "undecided_steps = $undecided"
 puts "wrong_codes_at_2us = $wrong_codes"
 puts [format "time_max_us = %.4f" $worst]

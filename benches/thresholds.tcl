@@ -106,6 +106,7 @@ puts "trim_code = $code"
 puts "trim_half = $half"
 puts "dc_points = [expr {$trim::points + [llength $order]}]"
 puts "trips_outside_windows = $outside"
+puts "search_retries = $trim::retries"
 puts "sweep_retries = $retries"
 puts [format "error_pct = %.4f" [measure::worst_error_pct $trimmed $nominal]]
 puts [format "untrimmed_error_pct = %.4f" [measure::worst_error_pct $untrimmed $nominal]]

@@ -20,6 +20,7 @@ source [file join [file dirname [info script]] sweep.tcl]
 # codes 0 to 31.
 namespace eval trim {
   variable points    0
+  variable retries   0
   variable inputs_ua {2.5 3.7}
 }
 
@@ -76,31 +77,42 @@ proc trim::combine {code_pos code_neg} {
 }
 
 # both searches, at 27 C and 1.2 V with the corner's process and mismatch
-# Returns TRIM, HALF, the two codes and the two mid-scale trips.
+# Returns TRIM, HALF, the two codes and the two mid-scale trips. When the
+# first operating point is out of reach of every stepping (slow_cold, sample
+# 7), the search runs once more on inputs 0.2% higher and reads its trips
+# from the inputs it used.
 proc trim::search {} {
   variable inputs_ua
   variable points
+  variable retries 0
   set vdd 1.2
   set level [expr {$vdd / 2.0}]
   set dir [spice::env SIGNOFF_DIR]
-  set positive [lmap value $inputs_ua {expr {$value * 1e-6}}]
-  set negative [lmap value $positive {expr {-$value}}]
-  lassign [sweep::held_path [concat $positive $negative]] order places
-  set count [llength $order]
-  set points $count
-  set lines [list \
-    [fixture::supplies $vdd] \
-    [fixture::swept_source $order] \
-    [fixture::clamps [lrepeat $count $sweep::clamp_conductance] [lrepeat $count $level]] \
-    [fixture::trim_pins 16 0 $vdd] \
-    [fixture::macro] \
-    ".option klu" \
-    ".control" \
-    "dc VCTL 0 [expr {$count - 1}] 1" \
-    "wrdata mid_scale v(xdut.sum4)" \
-    ".endc" \
-  ]
-  spice::run search [spice::header 27 $vdd] [join $lines \n]
+  set magnitudes $inputs_ua
+  while 1 {
+    set positive [lmap value $magnitudes {expr {$value * 1e-6}}]
+    set negative [lmap value $positive {expr {-$value}}]
+    lassign [sweep::held_path [concat $positive $negative]] order places
+    set count [llength $order]
+    set points $count
+    set lines [list \
+      [fixture::supplies $vdd] \
+      [fixture::swept_source $order] \
+      [fixture::clamps [lrepeat $count $sweep::clamp_conductance] [lrepeat $count $level]] \
+      [fixture::trim_pins 16 0 $vdd] \
+      [fixture::macro] \
+      ".option klu" \
+      ".control" \
+      "dc VCTL 0 [expr {$count - 1}] 1" \
+      "wrdata mid_scale v(xdut.sum4)" \
+      ".endc" \
+    ]
+    if {![catch {spice::run search [spice::header 27 $vdd] [join $lines \n]} message]} break
+    if {[incr retries] > 1} {
+      error $message
+    }
+    set magnitudes [lmap value $magnitudes {expr {$value * 1.002}}]
+  }
 
   set rows [measure::read_table [file join $dir mid_scale]]
   if {[llength $rows] != $count} {
@@ -114,10 +126,10 @@ proc trim::search {} {
     }
     lappend volts [lindex $row 1]
   }
-  set size [llength $inputs_ua]
+  set size [llength $magnitudes]
   set trips [list \
-    [held_trip $inputs_ua [lrange $volts 0 [expr {$size - 1}]] $level] \
-    [held_trip $inputs_ua [lrange $volts $size end] $level] \
+    [held_trip $magnitudes [lrange $volts 0 [expr {$size - 1}]] $level] \
+    [held_trip $magnitudes [lrange $volts $size end] $level] \
   ]
   set codes [lmap trip $trips {code_for $trip}]
   return [concat [combine {*}$codes] $codes $trips]
