@@ -955,3 +955,64 @@ Fix
   at fast_hot falls from 60.9 to 43.2 nA. The sign bench still steps 11 us
   after the ramp, before the bias has settled, and reads three wrong
   signs at slow_cold (records, absolute-value rows, attempt 8).
+
+44. CI over its CPU budget
+==========================
+
+What failed
+  A full CI run took 168 CPU minutes against the 150 that let it land on
+  two cores (``.ci/run`` in a clean clone, 8 cores).
+
+Cause
+  Three costs that no row reads:
+
+  * The drawn core's netlist holds 200 dummy devices, the rings of the
+    ladder and DAC arrays, each with drain, gate, source and bulk on one
+    supply. They are a fifth of the macro's devices, and ngspice evaluates
+    every one at every Newton iteration.
+  * The output flip-flops held their clocks low, so each master latch
+    followed every edge and glitch of the encoder. That was a tenth of the
+    time points around a 3.3 uA step (decision deck cut to that step,
+    typical).
+  * Run A of the system bench held its time step to 50 ns, and run B went
+    on through the return to zero after the negative ramp, which no sample
+    reads.
+
+Fix
+  The command benches leave out every MOS device whose four terminals
+  share one net. Such a device has no voltage across any terminal pair,
+  and the thresholds sweep at typical gives the same node voltages to the
+  last printed digit and the same 3,588 Newton iterations in 16% less CPU
+  time. The flip-flops hold their clocks high, which leaves the load on
+  each output pin as it was. Run A steps at up to 200 ns and finds the
+  same codes, and run B ends with the negative ramp. At typical the
+  decision bench then took 540 s, the system bench 312 s and the supply
+  bench 142 s, against 873, 608 and 206 s in the CI run (one run each,
+  with up to five benches at once). Every decision time moved by 0.1 ns
+  at most and the codes not at all. The ladder gate's settling to 1 mV, a
+  printed figure read on a slow tail, moved from 2.926 and 2.869 us to
+  2.920 and 2.919 us. In the mismatch runs the kit draws each device's
+  deviation in netlist order, so the core's devices after the first dummy
+  take other draws of the same distribution. Per-sample trips moved, and
+  the samples met stayed 7, 3 and none of 20 at typical, slow_cold and
+  fast_hot.
+
+45. Trim search without an operating point
+==========================================
+
+What failed
+  At slow_cold, sample 7, the thresholds bench stopped: the trim search's
+  first point, held at 2.5 uA, 27 C and 1.2 V, reached no operating point
+  by gmin stepping, source stepping or the transient start (CI run after
+  design log 44).
+
+Cause
+  The same ill-conditioned start as the sweep's in design log 33. Without
+  the dummies the solver takes another path, and this sample's lands
+  nowhere; the same deck with the dummies, or with the inputs 0.2% higher,
+  converges.
+
+Fix
+  The search runs once more on inputs 0.2% higher when its first run
+  fails, and reads the trips from the inputs it used, as the sweep
+  already did. The thresholds and decision benches print search_retries.

@@ -41,7 +41,9 @@ the full `signoff run` of this revision made by `.ci/run` in a clean clone.
 A mismatch sample whose trip lies beyond the bench's 20% window counts at
 the window's edge, so "20% or more" is a bound.
 The conveyor, fan-out, bias and encoder are simulated as schematics with
-estimated wire loads, and the core from its extracted layout. Every row
+estimated wire loads, and the core from its extracted layout. The command
+benches leave out the core's 200 dummy devices, whose four terminals share a
+supply net, so they carry no current (design log 44). Every row
 marked open stands in `signoff/pending` with its reason. `signoff run` ended
 SIGNOFF OPEN on `signoff/cloq.toml` and SIGNOFF PASS on
 `signoff/cloq_core.toml`.
