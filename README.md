@@ -55,7 +55,7 @@ SIGNOFF OPEN on `signoff/cloq.toml` and SIGNOFF PASS on
 | Wrong signs from 50 nA up | 0 | 0 | 3 | 0 | open |
 | Smallest loop phase margin | 45 deg | -70.3 | -70.1 | -71.0 | open |
 | Threshold error after trim | 4% | 1.25% | 3.5% | 6.0% | open |
-| Threshold error after trim, 20 mismatch samples | 4% | 16%, 7 met | 20% or more, 3 met | 20% or more, none met | open |
+| Threshold error after trim, 20 mismatch samples | 4% | 20% or more, 7 met | 20% or more, 3 met | 20% or more, none met | open |
 | Threshold error before trim, nominal run (printed) | none | 2.70% | 2.70% | 7.84% | stretch |
 | Decision time, step to 1.1 x each threshold | 2 us | 1.71 us | 4 us or more | 1.67 us | open |
 | Wrong codes on a ramp of both signs, typical | 0 | 0 | | | met |
@@ -139,13 +139,14 @@ command, which judges the design against `signoff/cloq.limits.toml` and
 ## 5 CI time
 
 The last full run of `.ci/run` (`make test` in a clean clone, with an empty
-HOME, on 8 cores) ended with 8 passed, 0 failed, and took 168 CPU minutes
-(user plus system) and 28 minutes. That is over the 150 CPU minutes that
-keep CI within 120 minutes on 2 cores, and stands in `signoff/pending` as
-ci_cpu_budget. Timed one at a time, the thresholds bench takes 45 to 80 s
-of CPU at one corner and runs 66 times (three corners, 60 mismatch samples
-and the fan-out fault), about 70 CPU minutes with eight cores loaded. The
-transients of the whole macro take most of the rest: the decision bench
-about 15 minutes at each corner, the system bench about 10, and the supply
-bench 3. Their cost lies in the comparator flips, 100 to 200 time points
-each on the extracted core, and in the power-up, about 1,800.
+HOME, on 8 cores) ended with 9 passed, 0 failed, and took 117 CPU minutes
+(user plus system) and 20 minutes. That is within the 150 CPU minutes that
+keep CI within 120 minutes on 2 cores. By the times of their run folders,
+the 63 runs of the thresholds bench (three corners and 60 mismatch samples)
+took about 54 of those minutes, the decision bench about 10 at each corner,
+the system bench about 6, the stability bench 1.5 to 2.5 and the supply
+bench 2.4. The transients spend their time on the comparator and encoder
+edges, 100 to 200 time points each on the extracted core, and on the
+power-up, about 1,800. The command benches leave out the core's 200 dummy
+devices, which saves about a sixth of every run with the drawn core
+(design log 44).
