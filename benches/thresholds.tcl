@@ -58,9 +58,9 @@ lassign [trim::search] code half code_pos code_neg mid_pos4 mid_neg4
 
 lassign [sweep::window_currents [concat $measure::thresholds_ua [lmap t $measure::thresholds_ua {expr {-$t}}]]] currents ranges
 # At a few mismatch samples one point of the sweep has no operating point
-# that Newton, gmin or source stepping can reach (fast_hot, sample 7, at
-# 0.475 uA). The sweep is then run once more on points 0.2% higher, which
-# moves every trip window by far less than its step.
+# that Newton, gmin or source stepping can reach. The sweep is then run once
+# more on points 0.2% higher, which moves every trip window by far less than
+# its step.
 set retries 0
 while 1 {
   lassign [sweep::clamped_path $currents [expr {$vdd / 2.0}]] order conductances levels places

@@ -98,7 +98,9 @@ proc spice::subckt_range {text name} {
 # rings of the core's arrays) has no voltage across any terminal pair, so it
 # carries no current and no charge. Such devices are left out of the netlist
 # that ngspice solves, which saves a sixth of every run with the drawn core
-# and moves no node. Returns the netlist without them and their count.
+# and moves no node. The kit draws mismatch in netlist order, so a mismatch
+# sample gives the devices after the first one left out other draws of the
+# same distribution. Returns the netlist without them and their count.
 proc spice::drop_inert {text} {
   set kept {}
   set dropped 0

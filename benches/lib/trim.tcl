@@ -78,9 +78,9 @@ proc trim::combine {code_pos code_neg} {
 
 # both searches, at 27 C and 1.2 V with the corner's process and mismatch
 # Returns TRIM, HALF, the two codes and the two mid-scale trips. When the
-# first operating point is out of reach of every stepping (slow_cold, sample
-# 7), the search runs once more on inputs 0.2% higher and reads its trips
-# from the inputs it used.
+# first operating point is out of reach of every stepping, as at one
+# mismatch sample, the search runs once more on inputs 0.2% higher and
+# reads its trips from the inputs it used.
 proc trim::search {} {
   variable inputs_ua
   variable points
