@@ -995,8 +995,8 @@ Fix
   deviation in netlist order, so the core's devices after the first dummy
   take other draws of the same distribution. Per-sample trips moved, and
   the samples met stayed 7, 3 and none of 20 at typical, slow_cold and
-  fast_hot. The next full CI run took 117 CPU minutes and 20 minutes on
-  8 cores.
+  fast_hot. The next two full CI runs took 117 and 128 CPU minutes, 20
+  and 21 minutes on 8 cores.
 
 45. Trim search without an operating point
 ==========================================

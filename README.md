@@ -139,14 +139,15 @@ command, which judges the design against `signoff/cloq.limits.toml` and
 ## 5 CI time
 
 The last full run of `.ci/run` (`make test` in a clean clone, with an empty
-HOME, on 8 cores) ended with 9 passed, 0 failed, and took 117 CPU minutes
-(user plus system) and 20 minutes. That is within the 150 CPU minutes that
-keep CI within 120 minutes on 2 cores. By the times of their run folders,
-the 63 runs of the thresholds bench (three corners and 60 mismatch samples)
-took about 54 of those minutes, the decision bench about 10 at each corner,
-the system bench about 6, the stability bench 1.5 to 2.5 and the supply
-bench 2.4. The transients spend their time on the comparator and encoder
-edges, 100 to 200 time points each on the extracted core, and on the
-power-up, about 1,800. The command benches leave out the core's 200 dummy
-devices, which saves about a sixth of every run with the drawn core
-(design log 44).
+HOME, on 8 cores) ended with 9 passed, 0 failed, and took 128 CPU minutes
+(user plus system) and 21 minutes. That is within the 150 CPU minutes that
+keep CI within 120 minutes on 2 cores. The run before it, with the same
+benches, took 117 CPU minutes, so runs spread by about a tenth. By the
+times of their run folders, the 63 runs of the thresholds bench (three
+corners and 60 mismatch samples) took about 60 of those minutes, the
+decision bench about 10.5 at each corner, the system bench about 6.5, the
+stability bench 1.7 to 2.7 and the supply bench 3. The transients spend
+their time on the comparator and encoder edges, 100 to 200 time points each
+on the extracted core, and on the power-up, about 1,800. The command
+benches leave out the core's 200 dummy devices, which saves about a sixth
+of every run with the drawn core (design log 44).
