@@ -57,19 +57,14 @@ set vdd [spice::corner_vdd]
 lassign [trim::search] code half code_pos code_neg mid_pos4 mid_neg4
 
 lassign [sweep::window_currents [concat $measure::thresholds_ua [lmap t $measure::thresholds_ua {expr {-$t}}]]] currents ranges
-# At a few mismatch samples one point of the sweep has no operating point
-# that Newton, gmin or source stepping can reach. The sweep is then run once
-# more on points 0.2% higher, which moves every trip window by far less than
-# its step.
-set retries 0
-while 1 {
-  lassign [sweep::clamped_path $currents [expr {$vdd / 2.0}]] order conductances levels places
-  if {![catch {spice::run sweep [spice::header] [sweep_deck $vdd $code $half $order $conductances $levels]} message]} break
-  if {[incr retries] > 1} {
-    error $message
-  }
-  set currents [lmap current $currents {expr {$current * 1.002}}]
-}
+# A sweep with one point out of reach runs once more on points 0.2% higher,
+# which moves every trip window by far less than its step.
+set deck [list apply {{vdd code half currents} {
+  lassign [sweep::clamped_path $currents [expr {$vdd / 2.0}]] order conductances levels
+  sweep_deck $vdd $code $half $order $conductances $levels
+}} $vdd $code $half]
+lassign [spice::run_shifted sweep [spice::header] $deck $currents] currents retries
+lassign [sweep::clamped_path $currents [expr {$vdd / 2.0}]] order conductances levels places
 set swept [measure::read_table [file join [spice::env SIGNOFF_DIR] sweep]]
 if {[llength $swept] != [llength $order]} {
   error "sweep has [llength $swept] points, not [llength $order]"

@@ -53,4 +53,43 @@ test run-no-netlist {a run without its netlist fails before ngspice} -setup {
   array set ::env $saved
 } -returnCodes error -match glob -result {couldn't open*}
 
+test shifted-rerun {a failed run reruns once on values 0.2% higher} -setup {
+  rename spice::run spice::real_run
+  proc spice::run {name header body} {
+    lappend ::bodies $body
+    if {[llength $::bodies] <= $::failures} {
+      error "no operating point"
+    }
+  }
+  set ::bodies {}
+} -body {
+  set ::failures 1
+  lassign [spice::run_shifted sweep "* header" {apply {{values} {join $values ,}}} {1.0 -2.0}] values retries
+  list $retries $::bodies [expr {abs([lindex $values 0] - 1.002) < 1e-12 && abs([lindex $values 1] + 2.004) < 1e-12}]
+} -cleanup {
+  rename spice::run {}
+  rename spice::real_run spice::run
+} -result {1 {1.0,-2.0 1.002,-2.004} 1}
+
+test shifted-first {a run that passes is not rerun} -setup {
+  rename spice::run spice::real_run
+  proc spice::run {name header body} {lappend ::bodies $body}
+  set ::bodies {}
+} -body {
+  list [spice::run_shifted sweep "* header" {apply {{values} {join $values ,}}} {3.0}] $::bodies
+} -cleanup {
+  rename spice::run {}
+  rename spice::real_run spice::run
+} -result {{3.0 0} 3.0}
+
+test shifted-twice {a rerun that fails again stops the bench} -setup {
+  rename spice::run spice::real_run
+  proc spice::run {name header body} {error "no operating point"}
+} -body {
+  spice::run_shifted sweep "* header" {apply {{values} {join $values ,}}} {3.0}
+} -cleanup {
+  rename spice::run {}
+  rename spice::real_run spice::run
+} -returnCodes error -result {no operating point}
+
 cleanupTests

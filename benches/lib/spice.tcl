@@ -129,6 +129,24 @@ proc spice::drop_inert {text} {
   return [list [join $kept \n] $dropped]
 }
 
+# The signoff netlist less its inert devices, written once into the run
+# folder, and the kit cells it lacks. The first call prints the count left
+# out.
+proc spice::solved_netlist {} {
+  variable solved
+  set source [env SIGNOFF_NETLIST]
+  if {![info exists solved] || ![dict exists $solved $source]} {
+    lassign [drop_inert [slurp $source]] text dropped
+    if {![info exists solved]} {
+      puts "inert_devices = $dropped"
+    }
+    set netlist [file join [env SIGNOFF_DIR] [file rootname [file tail $source]].solved.spice]
+    spit $netlist $text
+    dict set solved $source [list $netlist [kit_cells $text {sg13g2_buf_1 sg13g2_dfrbp_1}]]
+  }
+  return [dict get $solved $source]
+}
+
 # one ngspice run
 # Writes NAME.sp in the run folder with the header, the signoff netlist less
 # its inert devices and the top level (spice::top), runs it on one thread and
@@ -146,15 +164,7 @@ proc spice::run {name header body {tolerated {}}} {
   }
   spit [file join $dir .spiceinit] $init
 
-  variable inert
-  lassign [drop_inert [slurp [env SIGNOFF_NETLIST]]] text dropped
-  set netlist [file join $dir $name.cells.spice]
-  spit $netlist $text
-  if {![info exists inert]} {
-    set inert $dropped
-    puts "inert_devices = $dropped"
-  }
-  set kit [kit_cells $text {sg13g2_buf_1 sg13g2_dfrbp_1}]
+  lassign [solved_netlist] netlist kit
   set deck "* cloq $name\n$header\n.include $netlist\n$kit\n.include $top\n$body\n.end\n"
   set path [file join $dir $name.sp]
   spit $path $deck
@@ -180,4 +190,20 @@ proc spice::run {name header body {tolerated {}}} {
     lappend kept $line
   }
   return [join $kept \n]
+}
+
+# One run on a list of swept values, run once more on values 0.2% higher
+# when it fails: at a few mismatch samples one operating point is out of
+# reach of Newton, gmin and source stepping, and the shifted grid misses it.
+# deck is a command prefix that turns the values into the deck's body.
+# Returns the values used and the number of reruns.
+proc spice::run_shifted {name header deck values} {
+  set retries 0
+  while {[catch {run $name $header [{*}$deck $values]} message]} {
+    if {[incr retries] > 1} {
+      error $message
+    }
+    set values [lmap value $values {expr {$value * 1.002}}]
+  }
+  return [list $values $retries]
 }

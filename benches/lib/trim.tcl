@@ -88,14 +88,11 @@ proc trim::search {} {
   set vdd 1.2
   set level [expr {$vdd / 2.0}]
   set dir [spice::env SIGNOFF_DIR]
-  set magnitudes $inputs_ua
-  while 1 {
-    set positive [lmap value $magnitudes {expr {$value * 1e-6}}]
-    set negative [lmap value $positive {expr {-$value}}]
-    lassign [sweep::held_path [concat $positive $negative]] order places
+  set deck [list apply {{vdd level magnitudes} {
+    set currents [lmap value $magnitudes {expr {$value * 1e-6}}]
+    lassign [sweep::held_path [concat $currents [lmap value $currents {expr {-$value}}]]] order
     set count [llength $order]
-    set points $count
-    set lines [list \
+    return [join [list \
       [fixture::supplies $vdd] \
       [fixture::swept_source $order] \
       [fixture::clamps [lrepeat $count $sweep::clamp_conductance] [lrepeat $count $level]] \
@@ -106,13 +103,13 @@ proc trim::search {} {
       "dc VCTL 0 [expr {$count - 1}] 1" \
       "wrdata mid_scale v(xdut.sum4)" \
       ".endc" \
-    ]
-    if {![catch {spice::run search [spice::header 27 $vdd] [join $lines \n]} message]} break
-    if {[incr retries] > 1} {
-      error $message
-    }
-    set magnitudes [lmap value $magnitudes {expr {$value * 1.002}}]
-  }
+    ] \n]
+  }} $vdd $level]
+  lassign [spice::run_shifted search [spice::header 27 $vdd] $deck $inputs_ua] magnitudes retries
+  set currents [lmap value $magnitudes {expr {$value * 1e-6}}]
+  lassign [sweep::held_path [concat $currents [lmap value $currents {expr {-$value}}]]] order places
+  set count [llength $order]
+  set points $count
 
   set rows [measure::read_table [file join $dir mid_scale]]
   if {[llength $rows] != $count} {
