@@ -981,22 +981,23 @@ Cause
 Fix
   The command benches leave out every MOS device whose four terminals
   share one net. Such a device has no voltage across any terminal pair,
-  and the thresholds sweep at typical gives the same node voltages to the
-  last printed digit and the same 3,588 Newton iterations in 16% less CPU
+  and the thresholds sweep at typical (schematic blocks, extracted core)
+  gives the same node voltages to the last printed digit and the same 3,588 Newton iterations in 16% less CPU
   time. The flip-flops hold their clocks high, which leaves the load on
   each output pin as it was. Run A steps at up to 200 ns and finds the
   same codes, and run B ends with the negative ramp. At typical the
   decision bench then took 540 s, the system bench 312 s and the supply
-  bench 142 s, against 873, 608 and 206 s in the CI run (one run each,
-  with up to five benches at once). Every decision time moved by 0.1 ns
+  bench 142 s, against 873, 608 and 206 s in the CI run (one run each of
+  the schematic blocks with the extracted core, up to five benches at
+  once). Every decision time moved by 0.1 ns
   at most and the codes not at all. The ladder gate's settling to 1 mV, a
   printed figure read on a slow tail, moved from 2.926 and 2.869 us to
   2.920 and 2.919 us. In the mismatch runs the kit draws each device's
   deviation in netlist order, so the core's devices after the first dummy
   take other draws of the same distribution. Per-sample trips moved, and
   the samples met stayed 7, 3 and none of 20 at typical, slow_cold and
-  fast_hot. The next two full CI runs took 117 and 128 CPU minutes, 20
-  and 21 minutes on 8 cores.
+  fast_hot. The next three full CI runs took 117, 128 and 128 CPU
+  minutes, 20 to 22 minutes on 8 cores.
 
 45. Trim search without an operating point
 ==========================================

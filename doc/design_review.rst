@@ -201,8 +201,8 @@ extracted from its layout, unless a scratch deck is named.
        extracted core (design log 33). The sign and absval benches hold
        the conveyor and fan-out alone (design log 34), and the stability
        bench takes every operating point from one sweep.
-     - CPU total of ``make test`` in the README: 128 CPU minutes and 21
-       minutes on 8 cores (117 in the run before), within the 150 planned,
+     - CPU total of ``make test`` in the README: 128 CPU minutes and 22
+       minutes on 8 cores (117 and 128 in two runs before), within the 150 planned,
        once the benches left out the core's inert dummy devices (design
        log 44).
    * - DR17

@@ -140,13 +140,13 @@ command, which judges the design against `signoff/cloq.limits.toml` and
 
 The last full run of `.ci/run` (`make test` in a clean clone, with an empty
 HOME, on 8 cores) ended with 9 passed, 0 failed, and took 128 CPU minutes
-(user plus system) and 21 minutes. That is within the 150 CPU minutes that
-keep CI within 120 minutes on 2 cores. The run before it, with the same
-benches, took 117 CPU minutes, so runs spread by about a tenth. By the
-times of their run folders, the 63 runs of the thresholds bench (three
-corners and 60 mismatch samples) took about 60 of those minutes, the
-decision bench about 10.5 at each corner, the system bench about 6.5, the
-stability bench 1.7 to 2.7 and the supply bench 3. The transients spend
+(user plus system) and 22 minutes. That is within the 150 CPU minutes that
+keep CI within 120 minutes on 2 cores. Two earlier runs of nearly the same
+benches took 117 and 128 CPU minutes, so runs spread by about a tenth. By
+the times of their run folders, the 63 runs of the thresholds bench (three
+corners and 60 mismatch samples) took about 57 of those minutes, the
+decision bench about 11.5 at each corner, the system bench about 7, the
+stability bench 1.5 to 2.5 and the supply bench 2.6. The transients spend
 their time on the comparator and encoder edges, 100 to 200 time points each
 on the extracted core, and on the power-up, about 1,800. The command
 benches leave out the core's 200 dummy devices, which saves about a sixth
