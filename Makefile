@@ -6,7 +6,7 @@ PDK_ROOT  ?= /opt/pdk
 CONFIG    := signoff/cloq.toml
 CROSSINGS := signoff/crossings/cloq_crossings.toml
 CORNER    ?= typical
-BENCHES   := absval sign stability thresholds decision system supply
+BENCHES   := absval sign stability thresholds decision system supply model logic
 
 RTL       := rtl/cloq_trim.sv rtl/cloq_trim_cosim.sv
 COSIM     := build/rtl/cloq_trim_cosim.vvp

@@ -111,8 +111,8 @@ extracted from its layout, unless a scratch deck is named.
      - medium
      - START clears HALF before the first trial; LOAD ends any search and
        sets HALF with the code (DONE rises).
-     - ``tests/trim.test`` (restart, load during a search, load over start,
-       reset; passed). The logic bench around the model comes later.
+     - logic bench around the model (restart, load during a search, load
+       over start, reset; 2,254 checks, no failure) and its reset test.
    * - DR9
      - Mismatch samples put every negative trip at 0.85 or 1.1 times its
        nominal while the positive trips hold: the conveyor's small output
@@ -216,8 +216,10 @@ extracted from its layout, unless a scratch deck is named.
      - high
      - Each START searches on the sign that SIGN shows; once both signs
        have a code, 2 x TRIM + HALF = code+ + code- + 1.
-     - ``tests/trim.test`` (both orders over gain errors and asymmetries,
-       a repeated sign, LOAD during either search, reset; passed); system
+     - logic bench around the model (both orders, both sides of every code
+       boundary over ladder errors of -14 to +14% and asymmetries of both
+       signs, a repeated sign, LOAD during either search, reset; no
+       failure in 2,254 checks); system
        bench run A finds 18 and HALF clear at every corner; thresholds
        bench prints both codes.
    * - DR19
@@ -232,8 +234,8 @@ extracted from its layout, unless a scratch deck is named.
      - medium
      - START clears DONE and HALF; a START after DONE begins a new
        calibration with both codes forgotten.
-     - ``tests/trim.test``: DONE low during a search after LOAD, and one
-       search after LOAD leaves DONE low (passed).
+     - logic bench: DONE low during a search after LOAD, and one search
+       after LOAD leaves DONE low (no failure).
    * - DR21
      - Ladder, DAC, fan-out and bias devices longer than the model's
        fitted 10 um.
