@@ -13,7 +13,7 @@ COSIM     := build/rtl/cloq_trim_cosim.vvp
 LAYOUT    := build/layout/cloq_core.gds
 MAGICRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all rtl layout test unit signoff crossings clean $(BENCHES) core
+.PHONY: all rtl layout test unit signoff crossings clean $(BENCHES) core flow
 
 # main job: the whole macro at the typical corner
 all: system
@@ -40,6 +40,11 @@ $(BENCHES): rtl layout
 
 core: layout
 	$(SIGNOFF) sim signoff/cloq_core.toml core --corner $(CORNER)
+
+# trim logic through OpenROAD to detailed routing, outside sign-off
+flow:
+	mkdir -p build/flow/run
+	SIGNOFF_DIR=build/flow/run tclsh benches/flow.tcl
 
 # crossed corners, outside CI; figures go to records/crossed_corners.rst
 crossings: rtl layout
