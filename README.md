@@ -112,6 +112,7 @@ a START after DONE begins a new calibration.
 |---|---|
 | `cells/` | one SPICE subcircuit per block, `cloq.spice` the analog top level |
 | `rtl/` | trim logic and its d_cosim wrapper |
+| `flow/` | OpenROAD flow settings, constraints and routed timing script of the trim logic |
 | `layout/` | Magic script of the drawn core, and the script of its picture |
 | `benches/` | ngspice decks and Tcl command benches; `benches/lib/` their measurements |
 | `signoff/` | configurations, the locked limits and the pending list; `signoff/crossings/` the crossed corners |
@@ -122,8 +123,9 @@ a START after DONE begins a new calibration.
 ## 4 Use
 
 The project needs ngspice 45 with d_cosim, Icarus Verilog 13, Magic 8.3,
-Tcl 8.6 with tcllib, the IHP SG13G2 PDK under `PDK_ROOT`, and the `signoff`
-command, which judges the design against `signoff/cloq.limits.toml` and
+Tcl 8.6 with tcllib, the IHP SG13G2 PDK under `PDK_ROOT`,
+OpenROAD-flow-scripts under `FLOW_HOME` with OpenROAD and Yosys, and the
+`signoff` command, which judges the design against `signoff/cloq.limits.toml` and
 `signoff/cloq_core.limits.toml`. Only a last line of SIGNOFF PASS from
 `signoff run` is signed off; SIGNOFF OPEN means every failure is listed in
 `signoff/pending`.
@@ -132,6 +134,7 @@ command, which judges the design against `signoff/cloq.limits.toml` and
     make test       # everything CI runs: unit tests, then signoff run on every configuration
     make decision CORNER=slow_cold   # one bench at one corner
     make layout     # the drawn core into build/layout
+    make flow       # trim logic through OpenROAD into build/flow, then slack and routing violations
     make crossings  # the crossed corners, outside CI
 
 `make` prints the trim codes found and the number of wrong codes.
