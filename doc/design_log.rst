@@ -1018,3 +1018,23 @@ Fix
   The search runs once more on inputs 0.2% higher when its first run
   fails, and reads the trips from the inputs it used, as the sweep
   already did. The thresholds and decision benches print search_retries.
+
+46. Reset test saw unknown outputs at time zero
+===============================================
+
+What failed
+  The first cut of the reset test read TRIM, HALF and DONE as unknown at
+  1 ns, with RST_N low from the start of the run (Icarus, logic bench's
+  reset test).
+
+Cause
+  RST_N was declared with its low value, so Icarus never saw a falling
+  edge, and the asynchronous reset of ``cloq_trim`` waits for one. The
+  logic itself resets at its first clock edge, and silicon sees the edge
+  as the supply comes up.
+
+Fix
+  The test declares RST_N unknown and drives it low at time zero, which is
+  a falling edge. Every output is then known at 1 ns, and a copy of the
+  logic with HALF left out of the reset fails the test with three unknown
+  outputs.
