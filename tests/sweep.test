@@ -12,15 +12,16 @@ proc near {a b tolerance} {expr {abs($a - $b) <= $tolerance}}
 test factors-span {a trimmed window runs from 0.8 to 1.2 of its centre} -body {
   set f [sweep::window_factors]
   list [near [lindex $f 0] 0.8 1e-9] [near [lindex $f end] 1.2 1e-9] [llength $f]
-} -result {1 1 21}
+} -result {1 1 31}
 
-test factors-fine {0.5% steps within 2%, then 1% steps to 5%} -body {
+test factors-fine {0.5% steps within 2%, then 1% steps to 7%} -body {
   set f [sweep::window_factors]
   set i [lsearch -real $f 1.0]
   list [near [expr {[lindex $f [expr {$i + 1}]] - [lindex $f $i]}] 0.005 1e-9] \
     [near [lindex $f [expr {$i - 4}]] 0.98 1e-9] [near [lindex $f [expr {$i + 4}]] 1.02 1e-9] \
-    [near [lindex $f [expr {$i + 7}]] 1.05 1e-9] [near [lindex $f [expr {$i - 7}]] 0.95 1e-9]
-} -result {1 1 1 1 1}
+    [near [lindex $f [expr {$i + 7}]] 1.05 1e-9] [near [lindex $f [expr {$i - 7}]] 0.95 1e-9] \
+    [near [lindex $f [expr {$i + 9}]] 1.07 1e-9] [near [lindex $f [expr {$i + 10}]] 1.085 1e-9]
+} -result {1 1 1 1 1 1 1}
 
 test factors-rising {every window rises, outer points included} -body {
   set f [sweep::window_factors 0.02 0.01 {0.1 0.05}]

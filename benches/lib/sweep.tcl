@@ -3,15 +3,17 @@
 #------------------------------------------------------------------------------
 package require Tcl 8.6
 
-# A trimmed window steps 0.5% within 2% of its centre and 1% out to 5%, so
-# a trip near the 4% limit is good to 0.5%, and reaches out to 20% in
-# coarser steps, so that every mismatch sample still prints a trip, good to
-# 5% at the far end, where it already fails the limit. Points of one sign
-# are at most 10% apart.
+# A trimmed window steps 0.5% within 2% of its centre and 1% out to 7%, so
+# a trip near the 4% limit is good to 0.5%, and reaches out to 20% in steps
+# of 1.5 to 2.5%, so that every mismatch sample still prints a trip, good to
+# 1.25% at the far end, where it already fails the limit. A comparator that
+# flips across a wide step often sends the DC solution back to gmin
+# stepping (about 15 s on the whole macro), so these outer points cost less
+# than they add. Points of one sign are at most 10% apart.
 namespace eval sweep {
   variable inner_span        0.02
   variable inner_step        0.005
-  variable outer             {0.03 0.04 0.05 0.07 0.1 0.2}
+  variable outer             {0.03 0.04 0.05 0.06 0.07 0.085 0.1 0.125 0.15 0.175 0.2}
   variable fill_ratio        1.1
   variable clamp_conductance 1e-3
   variable clamp_start       1e-8

@@ -1,0 +1,547 @@
+===========================================
+cloq signed current quantizer, IHP SG13G2
+===========================================
+
+1 Description
+=============
+
+cloq is a hard macro that quantizes one signed residual current of a
+focal-plane compression imager. An input of up to plus or minus 12 uA,
+held at 0.6 V, becomes a sign bit and a 3-bit magnitude code against seven
+unequal thresholds, 0.5, 1.0, 1.75, 3.0, 4.5, 6.0 and 9.0 uA, the
+linear-partition vector quantizer of the dissertation *CMOS imager in
+0.18 um technology for focal-plane image capture and compression*,
+section 2.2. The macro carries its own trim search, which sets the
+threshold ladder once at 27 C. It runs from 1.08 to 1.32 V on sg13_lv MOS,
+over -20 to 85 C.
+
+A class-AB current conveyor holds IIN at VREF and rectifies the input, and
+a sign detector reads its amplifier. A cascoded NMOS mirror copies the
+magnitude seven times. Each copy meets one branch of a trimmed PMOS unit
+ladder on a high-impedance summing node that drives an inverter pair, and
+kit cells encode the seven thermometer bits into CODE[2:0]. The ladder and
+the comparators form the drawn core.
+
+::
+
+                VREF        VDD
+                 |           |
+   IIN --+--[ cloq_absval ]--+-- IABS --[ cloq_fanout ]== 7 copies ==+
+         |   conveyor loop   |                                       |
+         |   sign detector --+-- SIGN                                v
+         |                                  +---------- cloq_core ---------------+
+   IMASTER --[ cloq_bias ]-- bias lines --> | cloq_ladder: trim DAC, 103+8 units |
+                                            | 7 x cloq_comparator (node, inv x2) |
+                                            +----------------+-------------------+
+                                                             | ABOVE_N[7:1]
+                                                [ cloq_encoder ] -- CODE[2:0]
+                                                             | CODE[2], SIGN
+   CLK RST_N START LOAD LOAD_CODE LOAD_HALF --[ cloq_trim ]-- TRIM[4:0], HALF, DONE
+
+2 Pins
+======
+
+The macro has the pins below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 12 66
+
+   * - Pin
+     - Direction
+     - Description
+   * - VDD, VSS
+     - supply
+     - 1.08 to 1.32 V
+   * - IIN
+     - in, current
+     - Signed input, positive into the pin, plus or minus 12 uA, held at
+       VREF
+   * - VREF
+     - in, voltage
+     - Input node potential, 0.6 V, gate load only
+   * - IMASTER
+     - in, current
+     - 2 uA sourced into the pin; sets every bias and the ladder
+   * - SIGN
+     - out
+     - 1 when current flows into IIN
+   * - CODE[2:0]
+     - out
+     - Number of thresholds below the magnitude, binary
+   * - CLK
+     - in
+     - Trim clock, 10 MHz
+   * - RST_N
+     - in
+     - Asynchronous reset: TRIM to 16, HALF and DONE clear, both search
+       codes forgotten
+   * - START
+     - in
+     - Starts a search on the sign that SIGN shows; clears DONE and HALF
+   * - LOAD, LOAD_CODE[4:0], LOAD_HALF
+     - in
+     - Applies a stored code and half step, sets DONE, ends any search
+   * - TRIM[4:0], HALF
+     - out
+     - Trim in use; valid for storage while DONE is high
+   * - DONE
+     - out
+     - Both searches finished, or a code loaded
+
+3 Quantization
+==============
+
+The code counts the thresholds that the input magnitude exceeds, so CODE
+reads 0 below 0.5 uA and 7 above 9.0 uA on either sign. SIGN is 1 for
+current into IIN and is specified from 50 nA. Both outputs are
+continuous-time and settle within the decision time of section 6 after a
+step of the input. The macro is ready 8 us after the supply and IMASTER
+reach their levels.
+
+The ladder current is set by the trim DAC,
+
+   I_ladder = I_MASTER x (0.840 + 0.01 x TRIM + 0.005 x HALF),
+
+so codes 0 to 31 span -16 to +15% in 1% steps, code 16 with HALF clear is
+nominal, and HALF adds half a step.
+
+4 Trim and calibration
+======================
+
+The trim is found once, at 27 C, and held at every corner. With RST_N high
+and CLK running, +3.0 uA is applied to IIN and START is pulsed. The search
+runs 128 clock cycles a bit from code 16, MSB first, and keeps a trial bit
+while CODE[2] reads 1, that is, while the input still exceeds the 3.0 uA
+threshold. After one search (640 cycles, 64 us at 10 MHz) the input is
+changed to -3.0 uA and START is pulsed again. Either sign may come first,
+and each START searches on the sign that SIGN shows.
+
+Once both signs have a code, DONE rises and the code is held midway
+between them:
+
+   2 x TRIM + HALF = code+ + code- + 1,
+
+so each sign keeps half of the remaining asymmetry. TRIM[4:0] and HALF are
+read while DONE is high and stored off the macro. At later power-ups the
+stored values are applied through LOAD_CODE and LOAD_HALF with a LOAD
+pulse, which sets DONE and ends any search. LOAD has priority over START.
+A second START on the same sign replaces that sign's code, and a START
+after DONE begins a new calibration with both codes forgotten.
+
+5 Electrical characteristics
+============================
+
+Every figure below comes from the full ``signoff run`` made by the
+clean-clone CI run recorded in the README, section 5, unless its row names
+another run. The conveyor, fan-out, bias and encoder are simulated as
+schematics with junction areas and estimated wire loads, and the core
+(ladder and comparators) from its extracted layout. The corners are
+typical (tt, 1.20 V, 27 C), slow_cold (ss, 1.08 V, -20 C, worst-case
+passives) and fast_hot (ff, 1.32 V, 85 C, best-case passives), and the
+mismatch run holds 20 fixed seeds at each corner.
+
+The table below gives every row of the specification with its limit, its
+typical figure and its worst figure with the corner where it occurs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 9 10 17 20 18
+
+   * - Parameter
+     - Limit
+     - Typical
+     - Worst (corner)
+     - Source
+     - Status
+   * - Absolute-value error, 0.5 to 12 uA, both signs
+     - 2%
+     - 1.08%
+     - 4.46% (fast_hot), 3.88% (slow_cold)
+     - absval bench, schematic
+     - not met
+   * - Absolute-value error below 0.5 uA
+     - 10 nA
+     - 4.6 nA
+     - 43.2 nA (fast_hot)
+     - absval bench, schematic
+     - not met
+   * - Wrong signs, inputs of 50 nA or more
+     - 0
+     - 0
+     - 3 (slow_cold)
+     - sign bench, schematic
+     - not met
+   * - Smallest loop phase margin
+     - 45 deg
+     - -70.3 deg
+     - -71.0 deg (fast_hot)
+     - stability bench, schematic
+     - not met
+   * - Threshold error after trim
+     - 4%
+     - 1.25%
+     - 6.0% (fast_hot), 3.5% (slow_cold)
+     - thresholds bench, extracted core
+     - not met
+   * - Threshold error after trim, 20 mismatch samples
+     - 4%
+     - 7 of 20 met
+     - 3 of 20 met (slow_cold), none (fast_hot); 20% or more in four
+       samples
+     - thresholds bench, extracted core
+     - not met
+   * - Threshold error before trim, code 16, nominal run
+     - printed
+     - 2.70%
+     - 7.84% (fast_hot)
+     - thresholds bench, extracted core
+     - printed
+   * - Decision time, step from zero to 1.1 x threshold
+     - 2 us
+     - 1.71 us
+     - 4 us or more (slow_cold), 1.67 us (fast_hot)
+     - decision bench, extracted core
+     - not met
+   * - Wrong codes on a ramp of both signs, trim set, typical
+     - 0
+     - 0
+     - 0
+     - system bench, extracted core
+     - met
+   * - Wrong codes on a ramp of both signs, trim set, every corner
+     - 0
+     - 0
+     - 0 (every corner)
+     - system bench, extracted core
+     - met
+   * - Supply current, 9 uA in
+     - 300 uA
+     - 166.2 uA
+     - typical only
+     - supply bench, schematic
+     - met
+   * - Model transitions against the transistors
+     - 2%
+     - 0.57%
+     - typical only
+     - model bench, model against schematic blocks and extracted core
+     - met
+   * - Decision time of the drawn core alone
+     - 2 us
+     - 1.12 us
+     - 1.53 us (slow_cold), 0.97 us (fast_hot)
+     - core bench (``cloq_core.toml``), extracted core
+     - met
+
+A mismatch sample whose trip lies beyond the thresholds bench's 20% window
+is counted at the window's edge, so "20% or more" is a bound. The worst
+threshold error before trim over the mismatch samples is 27.6% (slow_cold).
+The trim search finds TRIM 18 with HALF clear at every corner (codes 18 and
+17 on the two signs), and the system bench's search by ``cloq_trim`` in
+d_cosim finds the same code.
+
+The sign asymmetry of the conveyor, positive against negative output at
+the same magnitude, is printed by the absval bench for the nominal run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 0.5 uA
+     - 3 uA
+     - 9 uA
+     - Current into the fan-out at zero input
+   * - typical
+     - +0.66%
+     - +1.01%
+     - +0.91%
+     - 4.6 nA
+   * - slow_cold
+     - -1.17%
+     - -0.20%
+     - -1.61%
+     - 5.4 nA
+   * - fast_hot
+     - +2.54%
+     - +1.90%
+     - +2.22%
+     - 43.2 nA
+
+.. figure:: plot_mismatch.png
+
+   Worst threshold error after trim of each mismatch sample at each
+   corner (thresholds bench, CI run, extracted core). The dashed line is
+   the 4% limit.
+
+6 Decision timing
+=================
+
+Each step rises from zero to 1.1 times one nominal threshold after 10 us
+of idle, and the decision time runs from the start of its 20 ns edge to
+the comparator output at VDD/2. The table gives the time of every step in
+us (decision bench, CI run, extracted core).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - typical, +
+     - typical, -
+     - slow_cold, +
+     - slow_cold, -
+     - fast_hot, +
+     - fast_hot, -
+   * - 0.55 uA
+     - 1.69
+     - 1.71
+     - 3.20
+     - 4.00 (undecided)
+     - 1.52
+     - 1.67
+   * - 1.1 uA
+     - 1.15
+     - 1.21
+     - 1.11
+     - 1.39
+     - 1.20
+     - 1.38
+   * - 1.925 uA
+     - 1.02
+     - 1.11
+     - 0.84
+     - 1.19
+     - 1.14
+     - 1.34
+   * - 3.3 uA
+     - 0.90
+     - 1.01
+     - 0.60
+     - 1.04
+     - 1.07
+     - 1.22
+   * - 4.95 uA
+     - 0.75
+     - 0.96
+     - 0.78
+     - 0.98
+     - 1.01
+     - 1.15
+   * - 6.6 uA
+     - 0.70
+     - 0.90
+     - 0.94
+     - 0.94
+     - 0.93
+     - 1.06
+   * - 9.9 uA
+     - 0.78
+     - 0.86
+     - 1.18
+     - 0.96
+     - 0.84
+     - 0.99
+
+The steps at 0.55 uA are the slowest, because the conveyor must bring IIN
+back to VREF before the smallest branch can trip. At slow_cold the negative
+0.55 uA step has not decided when the bench reads it 4 us after the edge,
+and that bound is printed. The core alone decides within 1.53 us at every
+corner, so the excess belongs to the conveyor.
+
+.. figure:: plot_decision.png
+
+   Decision time against threshold, both signs, three corners (decision
+   bench, CI run, extracted core). The dashed line is the 2 us limit.
+
+7 Supply current
+================
+
+The supply current with 9 uA applied is 165.5 uA for current into IIN and
+166.2 uA for current out of it, at the typical corner (supply bench, CI
+run, schematic). The limit is 300 uA.
+
+8 Real-number model
+===================
+
+``model/cloq_model.sv`` is a real-number SystemVerilog model of the analog
+macro. Its input is the signed current in A and the trim pins, and its
+outputs are SIGN and CODE[2:0]. It computes
+
+   IABS = gain+ x IIN + I0 for IIN > 0, and gain- x (-IIN) + I0 otherwise,
+
+   output k = ratio k x IABS,
+
+   branch k = I_k(16) x (dac_gain x (0.840 + 0.01 x TRIM + 0.005 x HALF) + dac_offset),
+
+and sets bit k where output k exceeds branch k. CODE comes from the seven
+bits by the encoder's equations. The 19 parameters are read from a file at
+the start of the run and are never typed into the model.
+
+The model bench (``benches/model.tcl``) measures the parameters at the
+corner from block simulations. The conveyor with the fan-out as its load,
+every output held at VDD/2, gives each sign's gain (the mean of
+(IABS - I0) / abs(IIN) over the seven thresholds), I0 at zero input and the
+seven ratios at their own thresholds. The drawn core with its bias, every
+summing node held at VDD/2, gives the seven branches at code 16 and the
+DAC's gain and offset, fitted over codes 0, 16, 16 with HALF, and 31. The
+bench then runs the thresholds bench's two searches on the transistors,
+finds the model's 14 transitions at that code in Icarus by bisection, and
+simulates the transistors' 14 trips at the same code. The parameters of
+the CI run at typical are listed below (model bench, CI run, schematic
+blocks with the core extracted).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Value
+   * - gain+, gain-
+     - 1.00781, 0.99849
+   * - I0
+     - 3.88 nA
+   * - ratio 1 to 7
+     - 1.00229, 1.00151, 1.00090, 1.00040, 1.00012, 0.99938, 0.99455
+   * - branch 1 to 7 at code 16
+     - 0.4924, 0.9849, 1.7236, 2.9547, 4.4320, 5.9094, 8.8641 uA
+   * - dac_gain, dac_offset
+     - 1.00146, -0.00150
+
+With the code found by the search (TRIM 18, HALF clear), every model
+transition lies within 0.57% of the transistors' trip, against the 2% of
+the specification. The worst is threshold 1 of the positive sign, where
+the model reads 0.4934 uA and the transistors 0.4963 uA. The transistors'
+trips are read on the sweep's grid of 0.5% within 2% of the nominal, which
+bounds the agreement that the comparison can show.
+
+.. figure:: plot_transfer.png
+
+   Code against input for both signs, signed by SIGN: the model's
+   transfer characteristic (``records/model_transfer.csv``) with the
+   transistors' trips of the same model bench run, typical.
+
+@@MODEL_RECORDS@@
+
+9 Trim logic
+============
+
+``rtl/cloq_trim.sv`` holds the search. It synchronises CODE[2] and SIGN
+through two flip-flops each, and every START runs one successive
+approximation from code 16 on the sign that SIGN shows, 128 cycles a bit.
+
+The logic bench (``benches/logic.tcl``) runs ``cloq_trim`` in Icarus in a
+closed loop around the model. It runs both searches in both orders over
+ladder gain errors from -14% to +14%, on both sides of every code boundary
+in that range (0.01% either side), with sign asymmetries of 0, +1.3% and
+-1.7%, and at the rails of the code. It then runs the START, LOAD and
+reset sequences: a repeated sign, LOAD during either search, START after
+LOAD, LOAD over START, and reset. Every check compares the logic's TRIM,
+HALF and DONE with the code that a second copy of the model reads at each
+trial code. The reset test drives every input unknown during reset and
+counts output bits that are X or Z after reset and after each sequence.
+The flow bench (``benches/flow.tcl``) takes ``cloq_trim`` through the
+kit's stock OpenROAD flow (``flow/config.mk``) at 10 MHz with a 5% derate
+on cells and nets, routes it, and times the routed design at the slow
+(1.08 V, 125 C) and fast (1.32 V, -40 C) libraries one corner at a time,
+with parasitics extracted from the routed wires.
+
+The results of the CI run are given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Result
+   * - Failed checks of the logic bench
+     - 0
+     - 0 of @@LOGIC_CHECKS@@
+   * - Outputs unknown after reset and after each sequence
+     - 0
+     - 0 at 9 checkpoints
+   * - Routing violations after detailed routing
+     - 0
+     - @@ROUTE@@
+   * - Setup slack, slow corner
+     - 0 ns or more
+     - @@SETUP_SLOW@@ ns
+   * - Hold slack, slow corner
+     - 0 ns or more
+     - @@HOLD_SLOW@@ ns
+   * - Setup slack, fast corner
+     - 0 ns or more
+     - @@SETUP_FAST@@ ns
+   * - Hold slack, fast corner
+     - 0 ns or more
+     - @@HOLD_FAST@@ ns
+
+The planted fault ``tests/faults/trim_rule.patch`` inverts the search's
+decision rule, and the logic bench fails on it.
+
+10 Layout
+=========
+
+The core, the ladder with its trim DAC and the seven comparators, is drawn
+in Magic by ``layout/cloq_core.tcl``. The ladder units form a
+common-centroid array with one orientation and a dummy ring, with the
+reference units at the centre, the DAC units in an array of their own and
+the comparators in a row. The core measures 148,406 um2, with no DRC error
+in the kit's deck and an LVS match against ``cells/cloq_core.spice``
+(``cloq_core.toml``, CI run). The conveyor, fan-out, bias and encoder are
+not drawn yet.
+
+.. figure:: cloq_core_layout.png
+
+   The drawn core (``layout/cloq_core_png.py`` from the core's GDS).
+
+11 Known limits
+===============
+
+The rows below are not met. Each stands in ``signoff/pending`` with its
+reason, and ``records/`` keeps every attempt with its figure and the reason
+it missed. Every one of them belongs to the conveyor, ``cloq_absval``,
+which the next revision replaces by a pass-stack rectifier.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 20 56
+
+   * - Row
+     - Worst figure
+     - Reason
+   * - Absolute-value error
+     - 4.46% (fast_hot), 3.88% (slow_cold)
+     - The conveyor's long N units conduct at zero VGS at 85 C, and the
+       fan-out input level starves the P copy at slow_cold
+       (``records/absolute_value.rst``).
+   * - Absolute-value error below 0.5 uA
+     - 43.2 nA (fast_hot)
+     - Leakage of the conveyor's N units at 85 C.
+   * - Wrong signs
+     - 3 (slow_cold)
+     - Two steps come before the class-AB bias has settled after power-up,
+       and the step to -50 nA after +12 uA cannot move GN within 2 us.
+   * - Loop phase margin
+     - -70 deg (every corner)
+     - The fold loop at +12 uA, whose phase rises past 180 degrees before
+       its gain falls through unity. Every other loop holds 48.3 degrees
+       or more (``records/loop_phase_margin.rst``).
+   * - Threshold error after trim
+     - 6.0% (fast_hot)
+     - The conveyor's leakage reaches the fan-out at 85 C
+       (``records/threshold_error.rst``).
+   * - Threshold error with mismatch
+     - 20% or more; 7, 3 and 0 of 20 samples met
+     - The conveyor's output units leave a sign asymmetry of about 13%
+       sigma, which the two-sided search only halves.
+   * - Decision time
+     - 4 us or more (slow_cold)
+     - The step to -0.55 uA waits on the conveyor to bring IIN back to
+       VREF (``records/decision_time.rst``).
+
+The planted faults on the fan-out (one finger short on output 3) and on the
+fold mirror stay pending too, because their rows already fail at a corner
+and so cannot show the fault. The fan-out fault moves the model's 1.75 uA
+transition with the transistors' (section 8). Two crossed corners miss the
+absolute-value rows: ff at 1.32 V and -20 C (2.29% and 10.36 nA) and ff at
+1.08 V and 85 C (2.68% and 39.9 nA), where the thresholds still hold
+(``records/crossed_corners.rst``, run outside CI).
