@@ -14,6 +14,7 @@ set names [blocks::write_parameters [file join $dir model.params] $parameters]
 foreach name $names {
   puts [format "%s = %.6g" $name [dict get $parameters $name]]
 }
+puts "conveyor_retries = $blocks::retries"
 if {"--blocks" in $argv} {
   exit 0
 }

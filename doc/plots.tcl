@@ -1,13 +1,15 @@
 #------------------------------------------------------------------------------
 # plots.tcl   datasheet plots from a sign-off run and the records
 #------------------------------------------------------------------------------
-# tclsh doc/plots.tcl [RUN]   RUN: the spec folder of a whole signoff run,
-# build/signoff/cloq/spec by default. Writes doc/plot_*.png through gnuplot.
+# tclsh doc/plots.tcl [RUN [LABEL]]   RUN: the spec folder of a whole signoff
+# run, build/signoff/cloq/spec by default; LABEL names it in the titles.
+# Writes doc/plot_*.png through gnuplot.
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root benches lib measure.tcl]
 source [file join $root benches lib spice.tcl]
 
 set run [file normalize [expr {[llength $argv] ? [lindex $argv 0] : [file join $root build signoff cloq spec]}]]
+set run_label [expr {[llength $argv] > 1 ? [lindex $argv 1] : "signoff run"}]
 set work [file join $root build plots]
 file mkdir $work
 set corners {typical slow_cold fast_hot}
@@ -27,7 +29,7 @@ proc gnuplot {script} {
   exec gnuplot $path
 }
 
-set style "set terminal pngcairo size 640,400 font 'DejaVu Sans,10'\nset grid\nset key top left\n"
+set style "set terminal pngcairo size 640,420 font 'DejaVu Sans,10'\nset termoption noenhanced\nset grid\nset key top left\n"
 
 #==============================================================================
 # Code against input, both signs
@@ -53,6 +55,7 @@ foreach label {pos neg} direction {1 -1} {
 spice::spit [file join $work trips.dat] $trips
 gnuplot "$style
 set output '[file join $root doc plot_transfer.png]'
+set title 'Model transfer and the transistor trips of the model bench, $run_label, typical'
 set xlabel 'IIN (uA)'
 set ylabel 'signed code (SIGN ? CODE : -CODE)'
 set xrange \[-12.5:12.5\]
@@ -80,6 +83,7 @@ foreach corner $corners {
 }
 gnuplot "$style
 set output '[file join $root doc plot_mismatch.png]'
+set title 'Thresholds bench, $run_label, schematic blocks, extracted core'
 set xlabel 'mismatch sample (seed)'
 set ylabel 'worst threshold error after trim (%)'
 set xrange \[0:21\]
@@ -111,6 +115,8 @@ foreach corner $corners {
 }
 gnuplot "$style
 set output '[file join $root doc plot_decision.png]'
+set title 'Decision bench, $run_label, schematic blocks, extracted core'
+set xrange \[0.4:11\]
 set xlabel 'threshold (uA)'
 set ylabel 'decision time, step to 1.1 x threshold (us)'
 set logscale x

@@ -37,6 +37,14 @@ test conveyor-signs {swapped gains stay with their own sign} -body {
   set result [blocks::conveyor_parameters [conveyor_points 0.97 1.02 0.0 $ratios]]
   list [near [dict get $result gain_pos] 0.97 1e-9] [near [dict get $result gain_neg] 1.02 1e-9]
 } -result {1 1}
+test conveyor-shifted {a sweep rerun on inputs 0.2% higher is read at those inputs} -body {
+  set points {}
+  foreach point [conveyor_points 1.02 0.97 4e-9 $ratios] {
+    lappend points [lreplace $point 0 0 [expr {[lindex $point 0] * 1.002}]]
+  }
+  set result [blocks::conveyor_parameters $points 1.002]
+  list [near [dict get $result gain_pos] [expr {1.02 / 1.002}] 1e-9] [near [dict get $result ratio3] 1.002 1e-9]
+} -result {1 1}
 test conveyor-zero-missing {a sweep without its zero point fails} -body {
   blocks::conveyor_parameters [lrange [conveyor_points 1.0 1.0 0.0 $ratios] 0 end-1]
 } -returnCodes error -match glob -result {*no zero-input point*}

@@ -4,6 +4,8 @@
 package require Tcl 8.6
 
 namespace eval blocks {
+  variable retries 0
+
   # trim codes of the ladder run, as {TRIM HALF}, each a change of few bits
   variable codes {{16 0} {16 1} {0 0} {31 0}}
   variable code_step 0.125
@@ -40,8 +42,9 @@ proc blocks::conveyor_deck {vdd currents} {
 # the rows of the conveyor sweep: for each point its input in A, IABS and
 # the seven output currents. The gain of a sign is the mean of
 # (IABS - I0) / |IIN| over its seven thresholds, and ratio k the mean over
-# both signs of output k / IABS at threshold k.
-proc blocks::conveyor_parameters {points} {
+# both signs of output k / IABS at threshold k. The inputs lie at scale
+# times each threshold.
+proc blocks::conveyor_parameters {points {scale 1.0}} {
   set zero ""
   foreach point $points {
     lassign $point input
@@ -52,7 +55,7 @@ proc blocks::conveyor_parameters {points} {
   if {$zero eq ""} {
     error "conveyor sweep has no zero-input point"
   }
-  set thresholds [lmap t $measure::thresholds_ua {expr {$t * 1e-6}}]
+  set thresholds [lmap t $measure::thresholds_ua {expr {$t * 1e-6 * $scale}}]
   set result [dict create zero_current $zero]
   foreach name {gain_pos gain_neg} sign {1 -1} {
     set gains {}
@@ -88,7 +91,11 @@ proc blocks::mean {values} {
   return [expr {[tcl::mathop::+ {*}$values] / double([llength $values])}]
 }
 
+# A sweep whose first point is out of reach of every stepping, as at a few
+# mismatch samples, runs once more on inputs 0.2% higher, and the
+# parameters are read at the inputs it used.
 proc blocks::conveyor {vdd} {
+  variable retries
   set currents {}
   foreach t [lreverse $measure::thresholds_ua] {
     lappend currents [expr {$t * 1e-6}]
@@ -96,8 +103,11 @@ proc blocks::conveyor {vdd} {
   foreach t $measure::thresholds_ua {
     lappend currents [expr {-$t * 1e-6}]
   }
+  set deck [list apply {{vdd currents} {
+    blocks::conveyor_deck $vdd [lindex [sweep::held_path $currents] 0]
+  }} $vdd]
+  lassign [spice::run_shifted conveyor [spice::header] $deck $currents] currents retries
   lassign [sweep::held_path $currents] order
-  spice::run conveyor [spice::header] [conveyor_deck $vdd $order]
   set rows [measure::read_table [file join [spice::env SIGNOFF_DIR] conveyor]]
   if {[llength $rows] != [llength $order]} {
     error "conveyor sweep has [llength $rows] points, not [llength $order]"
@@ -115,7 +125,8 @@ proc blocks::conveyor {vdd} {
     }
     lappend points $point
   }
-  return [conveyor_parameters $points]
+  set scale [expr {abs([lindex $currents end]) / ([lindex $measure::thresholds_ua end] * 1e-6)}]
+  return [conveyor_parameters $points $scale]
 }
 
 # ladder
