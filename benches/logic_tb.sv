@@ -1,16 +1,16 @@
 //------------------------------------------------------------------------------
-// logic_tb.sv   trim search around the model, closed loop
+// logic_tb.sv   trim search around the model, and its reset test
 //------------------------------------------------------------------------------
 `timescale 1ns/1ps
 
 module logic_tb;
 
   logic       clk = 1'b0;
-  logic       rst_n = 1'b0;
-  logic       start = 1'b0;
-  logic       load = 1'b0;
-  logic [4:0] load_code = 5'd0;
-  logic       load_half = 1'b0;
+  logic       rst_n;
+  logic       start = 1'bx;
+  logic       load = 1'bx;
+  logic [4:0] load_code = 5'bx;
+  logic       load_half = 1'bx;
   logic [4:0] trim;
   logic       half;
   logic       done;
@@ -19,6 +19,8 @@ module logic_tb;
   real        iin = 0.0;
   int         failures = 0;
   int         checks = 0;
+  int         unknown = 0;
+  int         checkpoints = 0;
 
   // The macro's model in the loop, and a second copy that the bench steps
   // by hand to find the code each search must reach.
@@ -94,6 +96,19 @@ module logic_tb;
     end
   endtask
 
+  // count of output bits that are X or Z
+  task automatic checkpoint(input string what);
+    int count = 0;
+    logic [6:0] outputs = {trim, half, done};
+    foreach (outputs[i])
+      if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1) count++;
+    checkpoints++;
+    unknown += count;
+    if (count != 0)
+      $display("UNKNOWN %s at %0t: expected every output 0 or 1, saw trim=%b half=%b done=%b",
+               what, $time, trim, half, done);
+  endtask
+
   task automatic pulse_start();
     @(negedge clk) start = 1'b1;
     @(negedge clk) start = 1'b0;
@@ -136,6 +151,7 @@ module logic_tb;
     check({"combined code, ", label},
           trim == 5'(total / 2) && half == 1'(total % 2) && done == 1'b1,
           $sformatf("trim=%0d half=%0d done=1", total / 2, total % 2));
+    checkpoint({"calibration, ", label});
     iin = 0.0;
   endtask
 
@@ -145,10 +161,20 @@ module logic_tb;
     int  sum, value;
     real crossing;
 
+    // Reset falls at time zero, an edge that the asynchronous reset needs,
+    // with every other input unknown.
+    rst_n = 1'b0;
+    #1 checkpoint("reset asserted at time zero");
     repeat (3) @(negedge clk);
+    checkpoint("reset held with unknown inputs");
     check("reset values", trim == 5'd16 && half == 1'b0 && done == 1'b0, "trim=16 half=0 done=0");
-    rst_n = 1'b1;
+    start     = 1'b0;
+    load      = 1'b0;
+    load_code = 5'd0;
+    load_half = 1'b0;
+    rst_n     = 1'b1;
     repeat (2) @(negedge clk);
+    checkpoint("reset released");
 
     // both sides of every code boundary within a ladder error of 14%, on
     // either sign, in both search orders
@@ -185,6 +211,7 @@ module logic_tb;
     check("the later code of the repeated sign is used",
           trim == 5'(sum / 2) && half == 1'(sum % 2) && done == 1'b1,
           $sformatf("trim=%0d half=%0d done=1", sum / 2, sum % 2));
+    checkpoint("repeated sign");
 
     // LOAD during the first search
     iin = 3.0e-6;
@@ -194,6 +221,7 @@ module logic_tb;
     check("load during the first search", trim == 5'd7 && half == 1'b1 && done == 1'b1, "trim=7 half=1 done=1");
     repeat (700) @(negedge clk);
     check("load holds after the search time", trim == 5'd7 && half == 1'b1 && done == 1'b1, "trim=7 half=1 done=1");
+    checkpoint("load during the first search");
 
     // LOAD during the second search
     set_macro(0.0, 0.0);
@@ -205,12 +233,14 @@ module logic_tb;
     check("load during the second search", trim == 5'd12 && half == 1'b0 && done == 1'b1, "trim=12 half=0 done=1");
     repeat (700) @(negedge clk);
     check("second load holds", trim == 5'd12 && half == 1'b0 && done == 1'b1, "trim=12 half=0 done=1");
+    checkpoint("load during the second search");
 
     // START after LOAD: DONE falls for the search, and the old codes are gone
     pulse_start();
     check("DONE low during a search after LOAD", done == 1'b0 && half == 1'b0, "half=0 done=0");
     repeat (5 * 128 + 8) @(negedge clk);
     check("one search after LOAD leaves DONE low", done == 1'b0, "done=0");
+    checkpoint("start after load");
 
     // LOAD has priority over START
     load_code = 5'd21;
@@ -218,16 +248,21 @@ module logic_tb;
     @(negedge clk) begin load = 1'b1; start = 1'b1; end
     @(negedge clk) begin load = 1'b0; start = 1'b0; end
     check("load over start", trim == 5'd21 && half == 1'b1 && done == 1'b1, "trim=21 half=1 done=1");
+    checkpoint("load over start");
 
     // reset returns to mid-scale and forgets both codes
     @(negedge clk) rst_n = 1'b0;
     #1 check("reset again", trim == 5'd16 && half == 1'b0 && done == 1'b0, "trim=16 half=0 done=0");
+    checkpoint("reset during a sequence");
     @(negedge clk) rst_n = 1'b1;
     run_search(-3.0e-6);
     check("one search after reset leaves DONE low", done == 1'b0, "done=0");
+    checkpoint("search after reset");
 
     $display("checks = %0d", checks);
     $display("failures = %0d", failures);
+    $display("reset_checkpoints = %0d", checkpoints);
+    $display("unknown_outputs = %0d", unknown);
     $finish;
   end
 

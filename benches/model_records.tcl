@@ -138,7 +138,10 @@ proc mismatch {runs} {
   append text "corner (\`\`make model-mismatch\`\`, schematic blocks with the core extracted,\n"
   append text "seeds 1 to $count), each run through the model: both searches by the rule of\n"
   append text "cloq_trim from the trips at code 16, then the 14 transitions at the code\n"
-  append text "held. Per-sample figures are in \`\`records/model_mismatch.csv\`\`.\n\n"
+  append text "held. Per-sample figures are in \`\`records/model_mismatch.csv\`\`. The kit\n"
+  append text "draws mismatch in netlist order, and the block runs instantiate fewer\n"
+  append text "devices than the whole macro, so a sample here is not the thresholds\n"
+  append text "bench's sample of the same seed. The two compare by their spread.\n\n"
   lassign [records::statistics $worst_trimmed] mean sigma low high
   lassign [records::statistics $worst_untrimmed] umean usigma ulow uhigh
   append text "Of $count samples, $met hold every threshold within 4% after trim.\n"

@@ -27,15 +27,22 @@ proc blocks::conveyor_deck {vdd currents} {
     "CIABS   iabs     0      50f" \
     "XFAN    vdd 0 vref iabs out1 out2 out3 out4 out5 out6 out7 nba pba ncas pcas cloq_fanout" \
   ]
-  set saved {i(vprobe)}
-  for {set k 1} {$k <= 7} {incr k} {
-    lappend lines "VHOLD$k out$k 0 [expr {$vdd / 2.0}]"
-    lappend saved i(vhold$k)
-  }
-  lappend lines ".option klu" ".control" \
-    "dc VCTL 0 [expr {[llength $currents] - 1}] 1" \
-    "wrdata conveyor [join $saved]" ".endc"
+  lappend lines {*}[held_sweep VHOLD out $vdd conveyor [expr {[llength $currents] - 1}] 1 i(vprobe)]
   return [join $lines \n]
+}
+
+# Seven nodes held at VDD/2 by sources SOURCE1 to SOURCE7, and a DC sweep of
+# the control voltage from 0 to last that writes the vectors first and the
+# sources' currents to the table name.
+proc blocks::held_sweep {source node vdd name last step {first {}}} {
+  set lines {}
+  set saved $first
+  for {set k 1} {$k <= 7} {incr k} {
+    lappend lines "$source$k $node$k 0 [expr {$vdd / 2.0}]"
+    lappend saved i([string tolower $source]$k)
+  }
+  lappend lines ".option klu" ".control" "dc VCTL 0 $last $step" "wrdata $name [join $saved]" ".endc"
+  return $lines
 }
 
 # Conveyor gain of each sign, zero-input current and fan-out ratios from
@@ -152,14 +159,7 @@ proc blocks::ladder_deck {vdd} {
     }
     lappend lines "B$pin $pin 0 V = pwl(v(ctl), [fixture::sweep_table $levels])"
   }
-  set saved {}
-  for {set k 1} {$k <= 7} {incr k} {
-    lappend lines "VSUM$k sum$k 0 [expr {$vdd / 2.0}]"
-    lappend saved i(vsum$k)
-  }
-  lappend lines ".option klu" ".control" \
-    "dc VCTL 0 [expr {[llength $codes] - 1}] $code_step" \
-    "wrdata ladder [join $saved]" ".endc"
+  lappend lines {*}[held_sweep VSUM sum $vdd ladder [expr {[llength $codes] - 1}] $code_step]
   return [join $lines \n]
 }
 
