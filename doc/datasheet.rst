@@ -62,7 +62,7 @@ The macro has the pins below.
      - Input node potential, 0.6 V, gate load only
    * - IMASTER
      - in, current
-     - 2 uA sourced into the pin; sets every bias and the ladder
+     - 2 uA sourced into the pin, which sets every bias and the ladder
    * - SIGN
      - out
      - 1 when current flows into IIN
@@ -78,13 +78,13 @@ The macro has the pins below.
        codes forgotten
    * - START
      - in
-     - Starts a search on the sign that SIGN shows; clears DONE and HALF
+     - Starts a search on the sign that SIGN shows, and clears DONE and HALF
    * - LOAD, LOAD_CODE[4:0], LOAD_HALF
      - in
      - Applies a stored code and half step, sets DONE, ends any search
    * - TRIM[4:0], HALF
      - out
-     - Trim in use; valid for storage while DONE is high
+     - Trim in use, valid for storage while DONE is high
    * - DONE
      - out
      - Both searches finished, or a code loaded
@@ -181,20 +181,20 @@ typical figure and its worst figure with the corner where it occurs.
    * - Threshold error after trim
      - 4%
      - 1.25%
-     - 6.0% (fast_hot), 3.5% (slow_cold)
+     - 5.50% (fast_hot), 3.50% (slow_cold)
      - thresholds bench, extracted core
      - not met
    * - Threshold error after trim, 20 mismatch samples
      - 4%
      - 7 of 20 met
-     - 3 of 20 met (slow_cold), none (fast_hot); 20% or more in four
+     - 3 of 20 met (slow_cold), none (fast_hot), 20% or more in four
        samples
      - thresholds bench, extracted core
      - not met
    * - Threshold error before trim, code 16, nominal run
      - printed
      - 2.70%
-     - 7.84% (fast_hot)
+     - 7.35% (fast_hot)
      - thresholds bench, extracted core
      - printed
    * - Decision time, step from zero to 1.1 x threshold
@@ -271,8 +271,9 @@ the same magnitude, is printed by the absval bench for the nominal run.
 .. figure:: plot_mismatch.png
 
    Worst threshold error after trim of each mismatch sample at each
-   corner (thresholds bench, CI run, extracted core). The dashed line is
-   the 4% limit.
+   corner (thresholds bench, CI run, schematic blocks with the core
+   extracted, plotted by ``doc/plots.tcl``). A sample at 20% lies at the
+   window's edge or beyond. The dashed line is the 4% limit.
 
 6 Decision timing
 =================
@@ -351,7 +352,8 @@ corner, so the excess belongs to the conveyor.
 .. figure:: plot_decision.png
 
    Decision time against threshold, both signs, three corners (decision
-   bench, CI run, extracted core). The dashed line is the 2 us limit.
+   bench, CI run, schematic blocks with the core extracted, plotted by
+   ``doc/plots.tcl``). The dashed line is the 2 us limit.
 
 7 Supply current
 ================
@@ -416,10 +418,24 @@ bounds the agreement that the comparison can show.
 .. figure:: plot_transfer.png
 
    Code against input for both signs, signed by SIGN: the model's
-   transfer characteristic (``records/model_transfer.csv``) with the
-   transistors' trips of the same model bench run, typical.
+   transfer characteristic (``records/model_transfer.csv``, model) with
+   the transistors' trips of the CI run's model bench (schematic blocks
+   with the core extracted), typical, plotted by ``doc/plots.tcl``.
 
-@@MODEL_RECORDS@@
+Two records run on the model outside CI, as make targets whose results are
+committed. ``make model-mismatch`` measures the block parameters of 200
+mismatch samples at typical and runs each through the model, searches
+included (``records/model_mismatch.rst``). Of the 200 samples, 68 hold
+every threshold within 4% after trim, against 7 of 20 in the transistors'
+mismatch run. The worst error of a sample averages 6.6% after trim, with a
+sigma of 4.3% and a greatest of 22.2%, and 10.8% before trim. Every
+transition spreads by about 6.8% sigma on the positive sign and 5.0 to
+5.2% on the negative, the conveyor's sign asymmetry. ``make model-finger``
+runs the model bench on a copy with the planted fan-out fault
+(``records/model_fanout_finger.rst``). The fault moves the model's
+1.75 uA transition from 1.739 to 1.986 uA and the transistors' from 1.737
+to between 1.969 and 2.013 uA, so the model follows the fault within
+0.71%.
 
 9 Trim logic
 ============
@@ -454,25 +470,25 @@ The results of the CI run are given below.
      - Result
    * - Failed checks of the logic bench
      - 0
-     - 0 of @@LOGIC_CHECKS@@
+     - 0 of 2,254
    * - Outputs unknown after reset and after each sequence
      - 0
-     - 0 at 9 checkpoints
+     - 0 at 569 checkpoints
    * - Routing violations after detailed routing
      - 0
-     - @@ROUTE@@
+     - 0
    * - Setup slack, slow corner
      - 0 ns or more
-     - @@SETUP_SLOW@@ ns
+     - 67.45 ns
    * - Hold slack, slow corner
      - 0 ns or more
-     - @@HOLD_SLOW@@ ns
+     - 0.273 ns
    * - Setup slack, fast corner
      - 0 ns or more
-     - @@SETUP_FAST@@ ns
+     - 68.94 ns
    * - Hold slack, fast corner
      - 0 ns or more
-     - @@HOLD_FAST@@ ns
+     - 0.116 ns
 
 The planted fault ``tests/faults/trim_rule.patch`` inverts the search's
 decision rule, and the logic bench fails on it.
@@ -526,11 +542,11 @@ which the next revision replaces by a pass-stack rectifier.
        its gain falls through unity. Every other loop holds 48.3 degrees
        or more (``records/loop_phase_margin.rst``).
    * - Threshold error after trim
-     - 6.0% (fast_hot)
+     - 5.50% (fast_hot)
      - The conveyor's leakage reaches the fan-out at 85 C
        (``records/threshold_error.rst``).
    * - Threshold error with mismatch
-     - 20% or more; 7, 3 and 0 of 20 samples met
+     - 20% or more, with 7, 3 and 0 of 20 samples met
      - The conveyor's output units leave a sign asymmetry of about 13%
        sigma, which the two-sided search only halves.
    * - Decision time

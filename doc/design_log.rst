@@ -1038,3 +1038,29 @@ Fix
   a falling edge. Every output is then known at 1 ns, and a copy of the
   logic with HALF left out of the reset fails the test with three unknown
   outputs.
+
+47. CI over its CPU budget on a slower machine
+==============================================
+
+What failed
+  With the model, logic and flow benches added, clean-clone runs of
+  ``.ci/run`` took 175 to 198 CPU minutes against 150, the last, with
+  nothing else running, 182 (8 cores, records/ci_time.rst). The revision
+  without them had taken 117 to 128 on another machine.
+
+Cause
+  The transients of this machine are 1.2 to 1.6 times slower than those of
+  the earlier one (supply bench 222 s against 142 s at typical), while its
+  DC sweeps are not, and the runs spread by a further tenth with the load
+  beside them. The new benches add about 3.5 minutes. Most of the rest is
+  the 63 thresholds runs, whose sweeps fall back to gmin stepping from a
+  cold start wherever a free comparator flips across a wide step, and the
+  decision and system transients, whose time goes to some 90 time points
+  at every comparator flip.
+
+Fix
+  Partial. The thresholds windows step at most 2.5% out to 20%, which
+  takes 13% off the bench over three corners and reads trips beyond 5% to
+  1.25%. The KLU solver, trtol of 7, a raised itl2 and a held path for the
+  stability bench's operating points saved nothing (records/ci_time.rst).
+  The budget stays open in the pending list.

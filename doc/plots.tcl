@@ -7,20 +7,13 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root benches lib measure.tcl]
 source [file join $root benches lib spice.tcl]
+source [file join $root benches lib records.tcl]
 
 set run [file normalize [expr {[llength $argv] ? [lindex $argv 0] : [file join $root build signoff cloq spec]}]]
 set run_label [expr {[llength $argv] > 1 ? [lindex $argv 1] : "signoff run"}]
 set work [file join $root build plots]
 file mkdir $work
 set corners {typical slow_cold fast_hot}
-
-proc run_values {folder} {
-  set path [file join $folder command.log]
-  if {![file readable $path]} {
-    error "missing run log: $path"
-  }
-  return [measure::read_values [spice::slurp $path]]
-}
 
 proc gnuplot {script} {
   global work
@@ -45,7 +38,7 @@ foreach line [split [spice::slurp $transfer] \n] {
   }
 }
 spice::spit [file join $work transfer.dat] $data
-set values [run_values [file join $run model typical]]
+set values [records::run_values [file join $run model typical]]
 set trips ""
 foreach label {pos neg} direction {1 -1} {
   for {set k 1} {$k <= 7} {incr k} {
@@ -73,7 +66,7 @@ set index 0
 foreach corner $corners {
   set data ""
   for {set sample 1} {$sample <= 20} {incr sample} {
-    set values [run_values [file join $run thresholds ${corner}_sample_$sample]]
+    set values [records::run_values [file join $run thresholds ${corner}_sample_$sample]]
     measure::require $values {error_pct}
     append data "$sample [dict get $values error_pct]\n"
   }
@@ -101,7 +94,7 @@ plot [join $plot_lines {, }]
 set plot_lines {}
 set index 0
 foreach corner $corners {
-  set values [run_values [file join $run decision $corner]]
+  set values [records::run_values [file join $run decision $corner]]
   foreach label {pos neg} {
     set data ""
     for {set k 1} {$k <= 7} {incr k} {

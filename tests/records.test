@@ -53,4 +53,17 @@ test calibrate-count {a calibration without 14 trips fails} -body {
   records::calibrate {3.0 3.0}
 } -returnCodes error -match glob -result {*14 trips*}
 
+test run-values {figures of a run log, and a missing log fails} -body {
+  set folder [file join $root build tests run_values]
+  file mkdir $folder
+  set channel [open [file join $folder command.log] w]
+  puts $channel "trim_code = 18\ntrip_pos1_ua = 0.49625"
+  close $channel
+  set values [records::run_values $folder]
+  list [dict get $values trim_code] [dict get $values trip_pos1_ua] \
+    [catch {records::run_values [file join $root build tests nothing]} message] [string match {missing run log*} $message]
+} -cleanup {
+  file delete -force $folder
+} -result {18 0.49625 1 1}
+
 cleanupTests

@@ -5,6 +5,15 @@ package require Tcl 8.6
 
 namespace eval records {}
 
+# figures of a bench run, from its command log
+proc records::run_values {folder} {
+  set path [file join $folder command.log]
+  if {![file readable $path]} {
+    error "missing run log: $path"
+  }
+  return [measure::read_values [spice::slurp $path]]
+}
+
 # error of each of the 14 trips (positive 1 to 7, negative 1 to 7) against
 # its nominal threshold, in percent
 proc records::relative_pct {trips} {

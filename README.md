@@ -33,6 +33,8 @@ inverter pair. Kit cells encode the thermometer bits. `rtl/cloq_trim.sv`
 trims the ladder once at 27 C, by successive approximation on each sign of
 the 3.0 uA threshold, and holds the code midway between the two. The core
 (ladder and comparators) is drawn in Magic by `layout/cloq_core.tcl`.
+`model/cloq_model.sv` is a real-number model of the macro whose parameters
+come from block simulations, and `doc/datasheet.rst` is the datasheet.
 
 ## 1 Results
 
@@ -54,9 +56,9 @@ SIGNOFF OPEN on `signoff/cloq.toml` and SIGNOFF PASS on
 | Absolute-value error below 0.5 uA | 10 nA | 4.6 nA | 5.4 nA | 43.2 nA | open |
 | Wrong signs from 50 nA up | 0 | 0 | 3 | 0 | open |
 | Smallest loop phase margin | 45 deg | -70.3 | -70.1 | -71.0 | open |
-| Threshold error after trim | 4% | 1.25% | 3.5% | 6.0% | open |
+| Threshold error after trim | 4% | 1.25% | 3.50% | 5.50% | open |
 | Threshold error after trim, 20 mismatch samples | 4% | 20% or more, 7 met | 20% or more, 3 met | 20% or more, none met | open |
-| Threshold error before trim, nominal run (printed) | none | 2.70% | 2.70% | 7.84% | stretch |
+| Threshold error before trim, nominal run (printed) | none | 2.70% | 2.70% | 7.35% | stretch |
 | Decision time, step to 1.1 x each threshold | 2 us | 1.71 us | 4 us or more | 1.67 us | open |
 | Wrong codes on a ramp of both signs, typical | 0 | 0 | | | met |
 | Wrong codes on a ramp of both signs, every corner | 0 | 0 | 0 | 0 | met |
@@ -65,22 +67,37 @@ SIGNOFF OPEN on `signoff/cloq.toml` and SIGNOFF PASS on
 | Model transitions against the transistors | 2% | 0.57% | | | met |
 | Trim logic bench, failed checks | 0 | 0 of 2,254 | | | met |
 | Trim logic reset test, unknown outputs | 0 | 0 | | | met |
-| Trim logic flow, routing violations | 0 | @@ROUTE@@ | | | met |
-| Trim logic flow, setup and hold slack, slow corner | 0 ns | @@SETUP_SLOW@@ and @@HOLD_SLOW@@ ns | | | met |
-| Trim logic flow, setup and hold slack, fast corner | 0 ns | @@SETUP_FAST@@ and @@HOLD_FAST@@ ns | | | met |
+| Trim logic flow, routing violations | 0 | 0 | | | met |
+| Trim logic flow, setup and hold slack, slow corner | 0 ns | 67.45 and 0.273 ns | | | met |
+| Trim logic flow, setup and hold slack, fast corner | 0 ns | 68.94 and 0.116 ns | | | met |
 
 The loop margin fails only on the fold mirror's loop at +12 uA; every other
 loop holds 48.3 degrees or more (conveyor 48.3, fan-out 50.3, each the
 worst over the corners). The trim search by `cloq_trim` in d_cosim finds
 code 18 with HALF clear at every corner, and the ramp reads every code
 right at every corner. The thresholds bench reads a trip to 0.25% within 2%
-of its nominal and to 0.5% from 2 to 5%. The core is 148,406 um2, with zero
-DRC errors and an LVS match, and the planted layout fault fails LVS. The
-conveyor limits every open row: its output units leave a sign asymmetry of
-about 13% sigma, its N units leak at 85 C, and its small-signal drive is
-slow at -20 C. The records under `records/` keep every attempt with its
-figure and the reason it missed, and `records/crossed_corners.rst` the
-crossed corners.
+of its nominal, to 0.5% from 2 to 7% and to 1.25% beyond. The core is
+148,406 um2, with zero DRC errors and an LVS match, and the planted layout
+fault fails LVS. The conveyor limits every open row: its output units leave
+a sign asymmetry of about 13% sigma, its N units leak at 85 C, and its
+small-signal drive is slow at -20 C. The records under `records/` keep
+every attempt with its figure and the reason it missed, and
+`records/crossed_corners.rst` the crossed corners.
+
+The real-number model, with parameters from the model bench's block runs
+at typical, places every code transition within 0.57% of the transistors'.
+Outside CI it runs the records of `records/model_transfer.rst`,
+`records/model_mismatch.rst` (68 of 200 mismatch samples within 4% after
+trim) and `records/model_fanout_finger.rst`, where the planted fan-out
+fault moves the model's 1.75 uA transition by 14.2% and the transistors'
+by 13.4 to 15.9%. The logic bench runs both searches of `cloq_trim`
+around the model over ladder errors of -14 to +14% on both sides of every
+code boundary, with 2,254 checks and no failure, and its reset test finds
+no unknown output at 569 checkpoints. The planted inversion of the
+decision rule fails the bench. The trim logic routes with no violation through
+the kit's OpenROAD flow at 10 MHz with a 5% derate, with 67.45 and 68.94 ns
+of setup slack and 0.273 and 0.116 ns of hold slack at the slow and fast
+corners. `doc/datasheet.rst` gives the same figures with their plots.
 
 ## 2 Pins and calibration
 
@@ -150,16 +167,23 @@ The plots need gnuplot (Debian's gnuplot-nox), which CI does not use.
 
 ## 5 CI time
 
-The last full run of `.ci/run` (`make test` in a clean clone, with an empty
-HOME, on 8 cores) ended with 9 passed, 0 failed, and took 128 CPU minutes
-(user plus system) and 22 minutes. That is within the 150 CPU minutes that
-keep CI within 120 minutes on 2 cores. Two earlier runs of nearly the same
-benches took 117 and 128 CPU minutes, so runs spread by about a tenth. By
-the times of their run folders, the 63 runs of the thresholds bench (three
-corners and 60 mismatch samples) took about 57 of those minutes, the
-decision bench about 11.5 at each corner, the system bench about 7, the
-stability bench 1.5 to 2.5 and the supply bench 2.6. The transients spend
-their time on the comparator and encoder edges, 100 to 200 time points each
-on the extracted core, and on the power-up, about 1,800. The command
-benches leave out the core's 200 dummy devices, which saves about a sixth
-of every run with the drawn core (design log 44).
+The last full run of `.ci/run` (a clean clone of commit 9f53961 beside
+shared/, with an empty HOME, on 8 cores and with nothing else running)
+ended with 12 passed, 0 failed, SIGNOFF OPEN on `signoff/cloq.toml` and
+SIGNOFF PASS on `signoff/cloq_core.toml`. It took 182 CPU minutes (user
+plus system of `.ci/run`, which is `make test` and the package install)
+and 31 minutes. On the same machine the supply bench alone takes 222 s at
+typical. That is over the 150 CPU minutes of architecture section 4.5, so
+`ci_cpu_budget` stands in `signoff/pending`, and `records/ci_time.rst`
+keeps the four attempts at it and the lead for the next revision. Two
+earlier runs of nearly the same benches took 175 and 198 CPU minutes, the
+second with other simulations beside it, so runs on this machine spread by
+about a tenth. By the times of the run folders, the 63 runs of the
+thresholds bench (three corners and 60 mismatch samples) took about 85
+minutes, the decision bench about 16 at each corner, the system bench
+about 10, the stability bench about 3, the supply bench 4, the flow 1.7
+and the model bench 1.2. The transients spend their time on the
+comparator flips, about 90 time points each on the extracted core, and on
+the power-up, about 1,800. Later commits change only the documents, the
+pending list, the records and their script with its unit test, whose unit
+tests passed in a clean clone.
