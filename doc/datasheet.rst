@@ -96,8 +96,10 @@ The code counts the thresholds that the input magnitude exceeds, so CODE
 reads 0 below 0.5 uA and 7 above 9.0 uA on either sign. SIGN is 1 for
 current into IIN and is specified from 50 nA. Both outputs are
 continuous-time and settle within the decision time of section 6 after a
-step of the input. The macro is ready 8 us after the supply and IMASTER
-reach their levels.
+step of the input. The benches ramp the supply over 2 us and apply their
+first input 10 us later. At slow_cold the class-AB bias of the present
+conveyor settles only about 16 us after power-up, which the first sign
+steps still see (section 11).
 
 The ladder current is set by the trim DAC,
 
@@ -450,9 +452,9 @@ ladder gain errors from -14% to +14%, on both sides of every code boundary
 in that range (0.01% either side), with sign asymmetries of 0, +1.3% and
 -1.7%, and at the rails of the code. It then runs the START, LOAD and
 reset sequences: a repeated sign, LOAD during either search, START after
-LOAD, LOAD over START, and reset. Every check compares the logic's TRIM,
-HALF and DONE with the code that a second copy of the model reads at each
-trial code. The reset test drives every input unknown during reset and
+LOAD, LOAD over START, and reset. The code that each search must find
+comes from a second copy of the model, read at every trial code, and a
+failed check prints what it expected and what it saw. The reset test drives every input unknown during reset and
 counts output bits that are X or Z after reset and after each sequence.
 The flow bench (``benches/flow.tcl``) takes ``cloq_trim`` through the
 kit's stock OpenROAD flow (``flow/config.mk``) at 10 MHz with a 5% derate
