@@ -29,39 +29,46 @@ module cloq_model (
   event retuned;
 
   task automatic read_parameters(input string path);
-    int    file;
-    int    count;
-    int    found;
-    string name;
-    real   value;
-    int    index;
+    int         file;
+    int         count;
+    string      name;
+    real        value;
+    int         index;
+    logic [18:0] found;
 
     file = $fopen(path, "r");
     if (file == 0)
       $fatal(1, "cloq_model: cannot open %s", path);
-    found = 0;
+    // one bit a parameter: the five single ones, then ratio and branch 1 to 7
+    found = '0;
     while (!$feof(file)) begin
       count = $fscanf(file, "%s = %f\n", name, value);
       if (count != 2) begin
         if ($feof(file) && count <= 0) break;
-        $fatal(1, "cloq_model: garbled line in %s after %0d values", path, found);
+        $fatal(1, "cloq_model: garbled line in %s after %0d values", path, $countones(found));
       end
-      found++;
-      if (name == "gain_pos")          gain_pos     = value;
-      else if (name == "gain_neg")     gain_neg     = value;
-      else if (name == "zero_current") zero_current = value;
-      else if (name == "dac_gain")     dac_gain     = value;
-      else if (name == "dac_offset")   dac_offset   = value;
-      else if ($sscanf(name, "ratio%d", index) == 1 && index >= 1 && index <= 7)
+      if (name == "gain_pos")          begin gain_pos     = value; index = 0; end
+      else if (name == "gain_neg")     begin gain_neg     = value; index = 1; end
+      else if (name == "zero_current") begin zero_current = value; index = 2; end
+      else if (name == "dac_gain")     begin dac_gain     = value; index = 3; end
+      else if (name == "dac_offset")   begin dac_offset   = value; index = 4; end
+      else if ($sscanf(name, "ratio%d", index) == 1 && index >= 1 && index <= 7) begin
         ratio[index] = value;
-      else if ($sscanf(name, "branch%d", index) == 1 && index >= 1 && index <= 7)
+        index += 4;
+      end
+      else if ($sscanf(name, "branch%d", index) == 1 && index >= 1 && index <= 7) begin
         branch[index] = value;
+        index += 11;
+      end
       else
         $fatal(1, "cloq_model: unknown parameter %s in %s", name, path);
+      if (found[index])
+        $fatal(1, "cloq_model: %s gives %s twice", path, name);
+      found[index] = 1'b1;
     end
     $fclose(file);
-    if (found != 19)
-      $fatal(1, "cloq_model: %s holds %0d of the 19 parameters", path, found);
+    if (!(&found))
+      $fatal(1, "cloq_model: %s holds %0d of the 19 parameters", path, $countones(found));
   endtask
 
   initial begin

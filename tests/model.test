@@ -74,4 +74,15 @@ test model-short {a file without every parameter fails} -body {
   transitions $path 16 0
 } -returnCodes error -match glob -result {*2 of the 19*}
 
+test model-twice {a parameter given twice fails} -body {
+  set path [file join $build twice.params]
+  set channel [open $root/tests/cases/cloq_model_nominal.params r]
+  set text [read $channel]
+  close $channel
+  set channel [open $path w]
+  puts -nonewline $channel [string map {"ratio3 = 1\n" "ratio3 = 1\nratio3 = 0.9\n" "ratio4 = 1\n" ""} $text]
+  close $channel
+  transitions $path 16 0
+} -returnCodes error -match glob -result {*ratio3 twice*}
+
 cleanupTests

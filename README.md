@@ -184,6 +184,9 @@ minutes, the decision bench about 16 at each corner, the system bench
 about 10, the stability bench about 3, the supply bench 4, the flow 1.7
 and the model bench 1.2. The transients spend their time on the
 comparator flips, about 90 time points each on the extracted core, and on
-the power-up, about 1,800. Later commits change only the documents, the
-pending list, the records and their script with its unit test, whose unit
-tests passed in a clean clone.
+the power-up, about 1,800. Later commits change the documents, the
+pending list, the records and their script, and add one check to the
+model's parameter reader (a parameter given twice fails). After them the
+unit tests passed in a clean clone, the logic and model benches at typical
+gave the same figures, and the records came out unchanged. CI was not run
+again in full.
