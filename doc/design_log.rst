@@ -1045,7 +1045,7 @@ Fix
 What failed
   With the model, logic and flow benches added, clean-clone runs of
   ``.ci/run`` took 175 to 198 CPU minutes against 150, the last, with
-  nothing else running, 182 (8 cores, records/ci_time.rst). The revision
+  nothing else running, 180 (8 cores, records/ci_time.rst). The revision
   without them had taken 117 to 128 on another machine.
 
 Cause

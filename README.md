@@ -167,26 +167,22 @@ The plots need gnuplot (Debian's gnuplot-nox), which CI does not use.
 
 ## 5 CI time
 
-The last full run of `.ci/run` (a clean clone of commit 9f53961 beside
+The last full run of `.ci/run` (a clean clone of commit 3b49e73 beside
 shared/, with an empty HOME, on 8 cores and with nothing else running)
 ended with 12 passed, 0 failed, SIGNOFF OPEN on `signoff/cloq.toml` and
-SIGNOFF PASS on `signoff/cloq_core.toml`. It took 182 CPU minutes (user
+SIGNOFF PASS on `signoff/cloq_core.toml`. It took 180 CPU minutes (user
 plus system of `.ci/run`, which is `make test` and the package install)
 and 31 minutes. On the same machine the supply bench alone takes 222 s at
 typical. That is over the 150 CPU minutes of architecture section 4.5, so
 `ci_cpu_budget` stands in `signoff/pending`, and `records/ci_time.rst`
-keeps the four attempts at it and the lead for the next revision. Two
-earlier runs of nearly the same benches took 175 and 198 CPU minutes, the
-second with other simulations beside it, so runs on this machine spread by
-about a tenth. By the times of the run folders, the 63 runs of the
-thresholds bench (three corners and 60 mismatch samples) took about 85
-minutes, the decision bench about 16 at each corner, the system bench
-about 10, the stability bench about 3, the supply bench 4, the flow 1.7
-and the model bench 1.2. The transients spend their time on the
-comparator flips, about 90 time points each on the extracted core, and on
-the power-up, about 1,800. Later commits change the documents, the
-pending list, the records and their script, and add one check to the
-model's parameter reader (a parameter given twice fails). After them the
-unit tests passed in a clean clone, the logic and model benches at typical
-gave the same figures, and the records came out unchanged. CI was not run
-again in full.
+keeps the four attempts at it and the lead for the next revision. Three
+earlier runs of nearly the same benches took 175, 198 and 182 CPU minutes,
+the second with other simulations beside it, so runs on this machine
+spread by about a tenth. The run before it, on commit 9f53961, printed
+every figure and every mismatch sample's output as this one did. By the
+times of the run folders, the 63 runs of the thresholds bench (three
+corners and 60 mismatch samples) took about 81 minutes, the decision bench
+about 16 at each corner, the system bench about 10, the stability bench
+about 3, the supply bench 4, the flow 1.9 and the model bench 1.1. The
+transients spend their time on the comparator flips, about 90 time points
+each on the extracted core, and on the power-up, about 1,800.
