@@ -1064,3 +1064,21 @@ Fix
   1.25%. The KLU solver, trtol of 7, a raised itl2 and a held path for the
   stability bench's operating points saved nothing (records/ci_time.rst).
   The budget stays open in the pending list.
+
+48. Model block run without an operating point
+==============================================
+
+What failed
+  In the first 200-sample run of the model's block parameters, samples
+  22, 29, 32, 43 and 176 gave no figures: the conveyor and fan-out sweep's
+  first point, +9 uA, reached no operating point by gmin stepping, source
+  stepping or the transient start (``make model-mismatch``, typical).
+
+Cause
+  The same ill-conditioned cold start as the thresholds sweep's and the
+  trim search's (entries 33 and 45), on the conveyor alone.
+
+Fix
+  The block run reruns once on inputs 0.2% higher, and the parameters are
+  read at the inputs it used. All 200 samples then gave figures, five of
+  them from the rerun, and the model bench prints conveyor_retries.
