@@ -172,10 +172,11 @@ proc finger {clean fault} {
   append text [format "\nRatio 3 reads %.5f on the design and %.5f with the fault. The model agrees\nwith the transistors within %.2f%% on the design and %.2f%% with the fault.\n" \
     [dict get $before ratio3] [dict get $after ratio3] [dict get $before transition_error_pct] [dict get $after transition_error_pct]]
 
-  # The sweep reads a trip between two of its window points, so a trip in
-  # the window's coarse outer steps is known only to lie between them.
+  # The sweep reads a trip between two of its points, so a trip in the
+  # window's coarse outer steps is known only to lie between them. The
+  # points are those of the thresholds sweep's positive windows.
   set trip [dict get $after trip_pos3_ua]
-  set points [lmap factor [sweep::window_factors] {expr {1.75 * $factor}}]
+  set points [lmap current [lindex [sweep::window_currents $measure::thresholds_ua] 0] {expr {$current * 1e6}}]
   foreach low [lrange $points 0 end-1] high [lrange $points 1 end] {
     if {$trip > $low && $trip < $high} {
       set model [dict get $after model_trip_pos3_ua]
