@@ -20,9 +20,9 @@ CSIG    iin      vref   200f
 
 * blocks, the fan-out outputs held at VDD/2, the comparators' trip level
 XBIAS   vdd 0 imaster ncas nba pba pcas                         cloq_bias
-XABS    vdd 0 vref iin iabs_a sign nba pba ncas pcas            cloq_absval
-VMEAS   iabs_a   iabs_f 0
-XFAN    vdd 0 vref iabs_f sum1 sum2 sum3 sum4 sum5 sum6 sum7 nba pba ncas pcas cloq_fanout
+XABS    vdd 0 vref iin x_a xref sign nba pba ncas pcas          cloq_absval
+VMEAS   x_a      x_f    0
+XFAN    vdd 0 x_f xref sum1 sum2 sum3 sum4 sum5 sum6 sum7 nba pba ncas pcas cloq_fanout
 VSUM1   sum1     0      DC {vdd/2} PWL(0 0 2u {vdd/2})
 VSUM2   sum2     0      DC {vdd/2} PWL(0 0 2u {vdd/2})
 VSUM3   sum3     0      DC {vdd/2} PWL(0 0 2u {vdd/2})
@@ -30,7 +30,7 @@ VSUM4   sum4     0      DC {vdd/2} PWL(0 0 2u {vdd/2})
 VSUM5   sum5     0      DC {vdd/2} PWL(0 0 2u {vdd/2})
 VSUM6   sum6     0      DC {vdd/2} PWL(0 0 2u {vdd/2})
 VSUM7   sum7     0      DC {vdd/2} PWL(0 0 2u {vdd/2})
-CIABS   iabs_f   0      50f
+CX      x_f      0      50f
 
 * output load, its clock held high
 VFFCK   ffclk    vdd    0
@@ -71,7 +71,7 @@ let offset = abs(i(vmeas) - level)
 let relative = vecmax(ratio[4, 119])
 let absolute = vecmax(offset[0, 3])
 
-* sign asymmetry, |IABS(+I)| / |IABS(-I)| - 1
+* sign asymmetry, |X(+I)| / |X(-I)| - 1
 let asym_0p5_pct = (abs($pos_0p5) / abs(i(vmeas)[4]) - 1) * 100
 let asym_3_pct = (abs($pos_3) / abs(i(vmeas)[29]) - 1) * 100
 let asym_9_pct = (abs($pos_9) / abs(i(vmeas)[89]) - 1) * 100

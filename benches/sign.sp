@@ -35,8 +35,8 @@ CSIG    iin      vref   200f
 
 * blocks, the fan-out outputs held at VDD/2
 XBIAS   vdd 0 imaster ncas nba pba pcas                         cloq_bias
-XABS    vdd 0 vref iin iabs sign nba pba ncas pcas              cloq_absval
-XFAN    vdd 0 vref iabs sum1 sum2 sum3 sum4 sum5 sum6 sum7 nba pba ncas pcas cloq_fanout
+XABS    vdd 0 vref iin x xref sign nba pba ncas pcas            cloq_absval
+XFAN    vdd 0 x xref sum1 sum2 sum3 sum4 sum5 sum6 sum7 nba pba ncas pcas cloq_fanout
 VSUM1   sum1     0      DC {vdd/2} PWL(0 0 2u {vdd/2})
 VSUM2   sum2     0      DC {vdd/2} PWL(0 0 2u {vdd/2})
 VSUM3   sum3     0      DC {vdd/2} PWL(0 0 2u {vdd/2})
@@ -44,7 +44,7 @@ VSUM4   sum4     0      DC {vdd/2} PWL(0 0 2u {vdd/2})
 VSUM5   sum5     0      DC {vdd/2} PWL(0 0 2u {vdd/2})
 VSUM6   sum6     0      DC {vdd/2} PWL(0 0 2u {vdd/2})
 VSUM7   sum7     0      DC {vdd/2} PWL(0 0 2u {vdd/2})
-CIABS   iabs     0      50f
+CX      x        0      50f
 
 * output load, its clock held high
 VFFCK   ffclk    vdd    0

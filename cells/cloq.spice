@@ -10,10 +10,10 @@
 XBIAS  VDD VSS IMASTER ncas nba pba pcas                           cloq_bias
 
 * absolute value and sign
-XABS   VDD VSS VREF IIN iabs SIGN nba pba ncas pcas                cloq_absval
+XABS   VDD VSS VREF IIN x xref SIGN nba pba ncas pcas              cloq_absval
 
 * fan-out
-XFAN   VDD VSS VREF iabs sum1 sum2 sum3 sum4 sum5 sum6 sum7
+XFAN   VDD VSS x xref sum1 sum2 sum3 sum4 sum5 sum6 sum7
 +      nba pba ncas pcas                                           cloq_fanout
 
 * trim buffers
@@ -35,7 +35,7 @@ XENC   VDD VSS above_n1 above_n2 above_n3 above_n4 above_n5 above_n6 above_n7
 +      CODE2 CODE1 CODE0                                           cloq_encoder
 
 * wire estimates
-CIABS  iabs VSS 50f
+CX     x    VSS 50f
 CT4    trim4_b VSS 20f
 CT3    trim3_b VSS 20f
 CT2    trim2_b VSS 20f

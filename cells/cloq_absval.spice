@@ -2,7 +2,7 @@
 * cloq_absval.spice   class-AB current conveyor, rectifier and sign
 *------------------------------------------------------------------------------
 
-.subckt cloq_absval VDD VSS VREF IIN IABS SIGN NBA PBA NCAS PCAS
+.subckt cloq_absval VDD VSS VREF IIN X XREF SIGN NBA PBA NCAS PCAS
 
 *==============================================================================
 * Error amplifier
@@ -136,7 +136,7 @@ XP06   p0     GP     VDD    VDD  sg13_lv_pmos w=2u     l=0.5u        ad=0.68p as
 XP07   p0     GP     VDD    VDD  sg13_lv_pmos w=2u     l=0.5u        ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XPC0   IIN    PCAS   p0     VDD  sg13_lv_pmos w=16u    l=0.5u  ng=4  ad=3.4p as=3.4p pd=21.7u ps=21.7u
 
-* P copy into IABS
+* P copy into X
 XP10   p1     GP     VDD    VDD  sg13_lv_pmos w=2u     l=0.5u        ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XP11   p1     GP     VDD    VDD  sg13_lv_pmos w=2u     l=0.5u        ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XP12   p1     GP     VDD    VDD  sg13_lv_pmos w=2u     l=0.5u        ad=0.68p as=0.68p pd=4.68u ps=4.68u
@@ -145,7 +145,7 @@ XP14   p1     GP     VDD    VDD  sg13_lv_pmos w=2u     l=0.5u        ad=0.68p as
 XP15   p1     GP     VDD    VDD  sg13_lv_pmos w=2u     l=0.5u        ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XP16   p1     GP     VDD    VDD  sg13_lv_pmos w=2u     l=0.5u        ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XP17   p1     GP     VDD    VDD  sg13_lv_pmos w=2u     l=0.5u        ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XPC1   IABS   PCAS   p1     VDD  sg13_lv_pmos w=16u    l=0.5u  ng=4  ad=3.4p as=3.4p pd=21.7u ps=21.7u
+XPC1   X      PCAS   p1     VDD  sg13_lv_pmos w=16u    l=0.5u  ng=4  ad=3.4p as=3.4p pd=21.7u ps=21.7u
 
 *==============================================================================
 * Fold mirror
@@ -160,7 +160,7 @@ XCFN   pcasf  nq     VSS    VSS  sg13_lv_nmos w=1u     l=4u          ad=0.34p as
 XF0    f0     fold   VDD    VDD  sg13_lv_pmos w=20u    l=1u    ng=4  ad=4.25p as=4.25p pd=26.7u ps=26.7u
 XFC0   fold   pcasf  f0     f0   sg13_lv_pmos w=32u    l=0.5u  ng=4  ad=6.8p as=6.8p pd=41.7u ps=41.7u           $ own well, wide: small VSG change over the range
 XF1    f1     fold   VDD    VDD  sg13_lv_pmos w=20u    l=1u    ng=4  ad=4.25p as=4.25p pd=26.7u ps=26.7u
-XFC1   IABS   pcasf  f1     f1   sg13_lv_pmos w=32u    l=0.5u  ng=4  ad=6.8p as=6.8p pd=41.7u ps=41.7u
+XFC1   X      pcasf  f1     f1   sg13_lv_pmos w=32u    l=0.5u  ng=4  ad=6.8p as=6.8p pd=41.7u ps=41.7u
 
 *==============================================================================
 * Sign detector
@@ -203,7 +203,7 @@ CINPUT IIN    VSS    50f
 CGP    GP     VSS    30f
 CGN    GN     VSS    30f
 CFOLD  fold   VSS    100f
-CIABS  IABS   VSS    50f
+CX     X      VSS    50f
 CSIGN  detect VSS    10f
 
 .ends cloq_absval

@@ -22,10 +22,10 @@ proc blocks::conveyor_deck {vdd currents} {
     [fixture::supplies $vdd] \
     [fixture::swept_source $currents] \
     "XBIAS   vdd 0 imaster ncas nba pba pcas cloq_bias" \
-    "XABS    vdd 0 vref iin iabs_a sign nba pba ncas pcas cloq_absval" \
-    "VPROBE  iabs_a   iabs   0" \
-    "CIABS   iabs     0      50f" \
-    "XFAN    vdd 0 vref iabs out1 out2 out3 out4 out5 out6 out7 nba pba ncas pcas cloq_fanout" \
+    "XABS    vdd 0 vref iin x_a xref sign nba pba ncas pcas cloq_absval" \
+    "VPROBE  x_a      x      0" \
+    "CX      x        0      50f" \
+    "XFAN    vdd 0 x xref out1 out2 out3 out4 out5 out6 out7 nba pba ncas pcas cloq_fanout" \
   ]
   lappend lines {*}[held_sweep VHOLD out $vdd conveyor [expr {[llength $currents] - 1}] 1 i(vprobe)]
   return [join $lines \n]
@@ -46,10 +46,10 @@ proc blocks::held_sweep {source node vdd name last step {first {}}} {
 }
 
 # Conveyor gain of each sign, zero-input current and fan-out ratios from
-# the rows of the conveyor sweep: for each point its input in A, IABS and
+# the rows of the conveyor sweep: for each point its input in A, X and
 # the seven output currents. The gain of a sign is the mean of
-# (IABS - I0) / |IIN| over its seven thresholds, and ratio k the mean over
-# both signs of output k / IABS at threshold k. The inputs lie at scale
+# (X - I0) / |IIN| over its seven thresholds, and ratio k the mean over
+# both signs of output k / X at threshold k. The inputs lie at scale
 # times each threshold.
 proc blocks::conveyor_parameters {points {scale 1.0}} {
   set zero ""
@@ -124,7 +124,7 @@ proc blocks::conveyor {vdd} {
     if {[llength $row] != 16} {
       error "conveyor sweep row of [llength $row] fields"
     }
-    # VPROBE carries IABS into the fan-out; each VHOLD gives out what its
+    # VPROBE carries X into the fan-out; each VHOLD gives out what its
     # output sinks.
     set point [list $input [lindex $row 1]]
     for {set k 1} {$k <= 7} {incr k} {
