@@ -23,7 +23,7 @@ foreach library {measure spice fixture sweep loop} {
 set loops {
   conveyor  cloq_absval  IIN   drive {XNC0 1 XPC0 1} xdut.xabs.     iin              all
   fold      cloq_absval  fold  load  {XF0 2}         xdut.xabs.     xdut.xabs.fold   all
-  fanout    cloq_fanout  X     load  {XN1 2}         xdut.xfan.     xdut.x           all
+  fanout    cloq_fanout  drive load  {XF 2}          xdut.xfan.     xdut.xfan.drive  all
   reference cloq_ladder  X     load  {XAP 2}         xdut.xcore.xl. xdut.xcore.xl.x  ends
   buffer    cloq_ladder  G     drive {XAM 1 XAO 1}   xdut.xcore.xl. xdut.xcore.xl.g  ends
 }
