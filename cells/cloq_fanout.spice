@@ -127,16 +127,16 @@ XC7    OUT7    NCAS   foot7   VSS   sg13_lv_nmos  w=20u l=0.5u ng=2      ad=6.8p
 *==============================================================================
 
 * foot replica
-* A cascode device at 1/50 of the mirror cascodes' current density sits about
-* 0.12 V above their feet, so XREF tracks the feet over process and
-* temperature. Its gate is a private copy of NCAS, because a summing node
-* near its trip swings NCAS through the output cascodes, and XREF must not
-* follow.
+* A cascode-type follower at a seventh of the cascodes' current density at
+* 12 uA sits about 0.1 V above their feet, so XREF tracks the feet over
+* process and temperature. Its gate is a private copy of NCAS, because a
+* summing node near its trip swings NCAS through its output cascode, and
+* XREF must not follow.
 XQP    ncopy   PBA    VDD     VDD   sg13_lv_pmos  w=1u l=1u              ad=0.34p as=0.34p pd=2.68u ps=2.68u   $ 0.5 uA
 XQN    ncopy   ncopy  VSS     VSS   sg13_lv_nmos  w=0.3u l=6u            ad=0.102p as=0.102p pd=1.28u ps=1.28u   $ copy of the NCAS diode
 XR     VDD     ncopy  XREF    VSS   sg13_lv_nmos  w=12u l=1u ng=3        ad=2.72p as=2.72p pd=17.4u ps=17.4u
 XRB    XREF    NBA    VSS     VSS   sg13_lv_nmos  w=1u l=1u              ad=0.34p as=0.34p pd=2.68u ps=2.68u   $ 0.5 uA
-XCR    XREF    VSS    cap_cmim     w=37u l=37u   $ holds XREF while the cascode feet kick NCAS
+XCR    XREF    VSS    cap_cmim     w=37u l=37u
 
 * error amplifier
 XPT    tail    PBA    VDD     VDD   sg13_lv_pmos  w=8u l=1u ng=8         ad=1.7p as=1.7p pd=13.4u ps=13.4u   $ 4 uA
@@ -145,8 +145,7 @@ XP2    refside XREF   tail    tail  sg13_lv_pmos  w=20u l=1u ng=2        ad=6.8p
 XN1    xside   xside  VSS     VSS   sg13_lv_nmos  w=2u l=2u              ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XN2    refside refside VSS     VSS   sg13_lv_nmos  w=2u l=2u              ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XN3    drive   xside  VSS     VSS   sg13_lv_nmos  w=10u l=2u ng=5        ad=2.04p as=2.04p pd=14u ps=14u   $ five copies of XN1
-XPS    drive   PBA    VDD     VDD   sg13_lv_pmos  w=30u l=1u ng=30       ad=5.44p as=5.44p pd=42.9u ps=42.9u   $ 17 uA
-XD     drive   line   VSS     VSS   sg13_lv_nmos  w=1.5u l=2u            ad=0.51p as=0.51p pd=3.68u ps=3.68u
+XPS    drive   PBA    VDD     VDD   sg13_lv_pmos  w=30u l=1u ng=30       ad=5.44p as=5.44p pd=42.9u ps=42.9u   $ 15 uA
 XRA    drive   VSS    VSS          rppd         w=0.5u l=192u   $ 100 kOhm
 
 *==============================================================================
@@ -158,6 +157,12 @@ XRA    drive   VSS    VSS          rppd         w=0.5u l=192u   $ 100 kOhm
 XF     VDD     drive  line    VSS   sg13_lv_nmos  w=20u l=0.2u ng=4      ad=5.1p as=5.1p pd=32u ps=32u
 XB     line    NBA    VSS     VSS   sg13_lv_nmos  w=50u l=1u ng=50       ad=8.84p as=8.84p pd=69.7u ps=69.7u   $ 25 uA
 XA     line    line   VSS     VSS   sg13_lv_nmos  w=20u l=1u ng=4        ad=5.1p as=5.1p pd=32u ps=32u
+
+* line current back to the drive node
+* A small copy of the mirror sinks from the drive node, so the amplifier's
+* gain falls as the mirror's transconductance grows and the crossover at
+* 12 uA stays under the line pole.
+XD     drive   line   VSS     VSS   sg13_lv_nmos  w=1.5u l=2u            ad=0.51p as=0.51p pd=3.68u ps=3.68u
 
 *==============================================================================
 * Compensation

@@ -1082,3 +1082,100 @@ Fix
   The block run reruns once on inputs 0.2% higher, and the parameters are
   read at the inputs it used. All 200 samples then gave figures, five of
   them from the rerun, and the model bench prints conveyor_retries.
+
+49. Fan-out mirror conducts at zero gate voltage
+================================================
+
+What failed
+  With the W/L 4 mirror drawn as two 49/6 um halves, each device carried
+  11.7 nA at typical and 197 nA at fast_hot with its gate at VSS (scratch
+  DC deck of one device at 0.2 V of VDS). Every input below that current
+  leaves the gate line at VSS and pulls X down to a few millivolts, where
+  the loop has no gain.
+
+Cause
+  The leakage of entry 26, four squares wide. A series stack of short
+  pieces has the higher threshold of the short device: twelve 1 um pieces
+  carry 2.7 nA at typical and 74 nA at fast_hot at the same W/L and area.
+
+Fix
+  Partial. Each mirror device is twelve 49/1 um pieces in series. X is
+  regulated down to a few nA at typical and slow_cold. At fast_hot the
+  line rests at VSS below about 0.1 uA and X falls to 26 mV at zero input
+  (scratch DC deck of ``cloq_bias``, ``cloq_absval`` and ``cloq_fanout``,
+  43 nA into X, fast_hot), so the fan-out loop cannot be judged at 0 and
+  plus and minus 50 nA there, and a step from idle first recharges X.
+
+50. Bias copies in one wide finger
+==================================
+
+What failed
+  The drive node's 28/1 um PMOS source on PBA gave 2.4 uA instead of
+  14 uA (scratch operating point, typical).
+
+Cause
+  The narrow-width effect of entry 2: the 1/1 um bias unit carries more
+  than its share of width.
+
+Fix
+  Every copy of PBA and NBA in ``cloq_fanout`` is built from 1 um fingers.
+
+51. XREF moved by the summing nodes through NCAS
+================================================
+
+What failed
+  With XREF taken from a follower on NCAS, the fan-out loop read -130.7
+  and -137.7 degrees at plus and minus 0.5 uA (stability bench, typical,
+  schematic blocks with the core extracted), while the same block with
+  its outputs held at VDD/2 kept 65.9 degrees (scratch loop run,
+  typical).
+
+Cause
+  At 0.5 uA summing node 1 sits at its trip, where it swings by volts for
+  millivolts on the gate line. Its output cascode's gate overlap couples
+  that swing into NCAS, and XREF followed NCAS into the error amplifier,
+  a second path around the loop.
+
+Fix
+  The XREF follower has a gate of its own, a copy of the NCAS diode fed
+  from PBA. The loop then holds 61.5 degrees or more at typical
+  (stability bench, schematic).
+
+52. Fan-out loop gain at 12 uA
+==============================
+
+What failed
+  With X as the only integrator and enough capacitance on X to keep 50
+  degrees at 12 uA (28 pF), the step from idle to 0.55 uA took 1.2 us at
+  typical to bring an output to 90% (scratch step of the fan-out alone,
+  typical).
+
+Cause
+  The mirror's transconductance grows about twentyfold from 0.5 to 12 uA,
+  so the capacitance that places the crossover at 12 uA under the gate
+  line pole makes the small step slow.
+
+Fix
+  A 1.5/2 um copy of the mirror on the gate line sinks from the drive
+  node, which lowers the amplifier's gain as the current grows, and a
+  series resistor on the 10 pF MIM capacitor of X adds a zero under the
+  crossover at 12 uA. The same step then takes 0.62 us at typical and
+  0.40 us at slow_cold, and the loop keeps 50.5 degrees or more at 0.5 and
+  12 uA in the scratch loop run.
+
+53. Landed fold error at the lower X level
+==========================================
+
+What failed
+  The absval bench read 2.03% at typical against 1.08% with the follower
+  fan-out, the positive side growing to 2.03% at 12 uA (absval bench,
+  typical, schematic).
+
+Cause
+  X now sits at 0.24 to 0.32 V instead of 0.5 to 0.74 V, so the landed
+  fold's output XF1 runs at a larger VSD than its diode XF0, and the 1 um
+  devices' output conductance shows.
+
+Fix
+  None in ``cloq_fanout``. The pass-stack conveyor of this revision has no
+  fold.
