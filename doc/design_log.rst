@@ -1179,3 +1179,22 @@ Cause
 Fix
   None in ``cloq_fanout``. The pass-stack conveyor of this revision has no
   fold.
+
+54. Smallest steps at slow_cold with the regulated fan-out
+==========================================================
+
+What failed
+  The step to +0.55 uA decided in 2.98 us and the step to -0.55 uA not
+  within its 4 us hold, while every larger step decided within 1.35 us
+  (decision bench, slow_cold, schematic blocks with the core extracted).
+
+Cause
+  The conveyor. After the positive step IIN stood near 1.0 V for 2.5 us,
+  and after the negative one at 0.36 to 0.5 V for 4 us, so up to 0.2 uA
+  of the step flowed into the source's 2 MOhm instead of X. X and the gate
+  line followed the current that reached X within 0.5 us (the bench's
+  transient rerun to 115 us with X, the line and IIN saved, slow_cold).
+
+Fix
+  None in ``cloq_fanout``. The same steps failed with the follower
+  fan-out (entry 15).
