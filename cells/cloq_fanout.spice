@@ -14,7 +14,7 @@
 * Each device is 49 um / 12 um (588 um2, W/L 4), drawn as twelve 1 um long
 * pieces in series. The short pieces carry less current at zero VGS than one
 * long device (2.7 against 18 nA at typical, 74 against 250 nA at fast_hot),
-* so the gate line can still regulate a few nA at X.
+* so the loop still regulates a few nA at X at typical and slow_cold.
 XM0A   foot0   line   m0a     VSS   sg13_lv_nmos  w=49u l=1u ng=2        ad=16.7p as=16.7p pd=99.4u ps=99.4u
 XM0B   m0a     line   m0b     VSS   sg13_lv_nmos  w=49u l=1u ng=2        ad=16.7p as=16.7p pd=99.4u ps=99.4u
 XM0C   m0b     line   m0c     VSS   sg13_lv_nmos  w=49u l=1u ng=2        ad=16.7p as=16.7p pd=99.4u ps=99.4u
