@@ -1146,7 +1146,7 @@ Fix
 
 What failed
   With X as the only integrator and enough capacitance on X to keep 50
-  degrees at 12 uA (28 pF), the step from idle to 0.55 uA took 1.2 us at
+  degrees at 12 uA (20 pF), the step from idle to 0.55 uA took 1.2 us at
   typical to bring an output to 90% (scratch step of the fan-out alone,
   typical).
 
@@ -1172,9 +1172,10 @@ What failed
   typical, schematic).
 
 Cause
-  X now sits at 0.24 to 0.32 V instead of 0.5 to 0.74 V, so the landed
-  fold's output XF1 runs at a larger VSD than its diode XF0, and the 1 um
-  devices' output conductance shows.
+  Most likely the landed fold. X now sits at 0.24 to 0.32 V instead of
+  up to 0.74 V at 12 uA, so the fold's output XF1 runs at a larger VSD
+  than its diode XF0. The negative side, through the cascoded P copy,
+  stays within 0.31%.
 
 Fix
   None in ``cloq_fanout``. The pass-stack conveyor of this revision has no
