@@ -1199,3 +1199,23 @@ Cause
 Fix
   None in ``cloq_fanout``. The same steps failed with the follower
   fan-out (entry 15).
+
+55. Smallest steps at fast_hot from a fallen X
+==============================================
+
+What failed
+  The steps to +0.55 and -0.55 uA decided in 2.34 and 2.81 us at
+  fast_hot, against 1.67 us for the follower fan-out, and every other step
+  within 1.85 us (decision bench, fast_hot, schematic blocks with the core
+  extracted).
+
+Cause
+  At idle the gate line rests at VSS and X near 26 mV (entry 49). A step
+  first recharges X, with its 10 pF MIM capacitor, by about 0.25 V from
+  the step current less the mirror's 74 nA floor, before the loop
+  regulates again.
+
+Fix
+  Open. The mirror must be kept out of its floor at 85 C, for example by
+  sources lifted off VSS by a leakage replica at hot, or the capacitor
+  must not follow X down.
