@@ -1146,7 +1146,7 @@ Fix
 
 What failed
   With X as the only integrator and enough capacitance on X to keep 50
-  degrees at 12 uA (28 pF), the step from idle to 0.55 uA took 1.2 us at
+  degrees at 12 uA (20 pF), the step from idle to 0.55 uA took 1.2 us at
   typical to bring an output to 90% (scratch step of the fan-out alone,
   typical).
 
@@ -1172,10 +1172,50 @@ What failed
   typical, schematic).
 
 Cause
-  X now sits at 0.24 to 0.32 V instead of 0.5 to 0.74 V, so the landed
-  fold's output XF1 runs at a larger VSD than its diode XF0, and the 1 um
-  devices' output conductance shows.
+  Most likely the landed fold. X now sits at 0.24 to 0.32 V instead of
+  up to 0.74 V at 12 uA, so the fold's output XF1 runs at a larger VSD
+  than its diode XF0. The negative side, through the cascoded P copy,
+  stays within 0.31%.
 
 Fix
   None in ``cloq_fanout``. The pass-stack conveyor of this revision has no
   fold.
+
+54. Smallest steps at slow_cold with the regulated fan-out
+==========================================================
+
+What failed
+  The step to +0.55 uA decided in 2.98 us and the step to -0.55 uA not
+  within its 4 us hold, while every larger step decided within 1.35 us
+  (decision bench, slow_cold, schematic blocks with the core extracted).
+
+Cause
+  The conveyor. After the positive step IIN stood near 1.0 V for 2.5 us,
+  and after the negative one at 0.36 to 0.5 V for 4 us, so up to 0.2 uA
+  of the step flowed into the source's 2 MOhm instead of X. X and the gate
+  line followed the current that reached X within 0.5 us (the bench's
+  transient rerun to 115 us with X, the line and IIN saved, slow_cold).
+
+Fix
+  None in ``cloq_fanout``. The same steps failed with the follower
+  fan-out (entry 15).
+
+55. Smallest steps at fast_hot from a fallen X
+==============================================
+
+What failed
+  The steps to +0.55 and -0.55 uA decided in 2.34 and 2.81 us at
+  fast_hot, against 1.67 us for the follower fan-out, and every other step
+  within 1.85 us (decision bench, fast_hot, schematic blocks with the core
+  extracted).
+
+Cause
+  At idle the gate line rests at VSS and X near 26 mV (entry 49). A step
+  first recharges X, with its 10 pF MIM capacitor, by about 0.25 V from
+  the step current less the mirror's 74 nA floor, before the loop
+  regulates again.
+
+Fix
+  Open. The mirror must be kept out of its floor at 85 C, for example by
+  sources lifted off VSS by a leakage replica at hot, or the capacitor
+  must not follow X down.
