@@ -4,7 +4,8 @@
 *------------------------------------------------------------------------------
 * The current into cloq_fanout is read through VMEAS. Points from 0.1 to 12 uA
 * come from DC sweeps; zero and plus and minus 50 nA from a transient after
-* power-up, because the class-AB idle sets them.
+* power-up, because the class-AB idle sets them. The offset of IIN at zero
+* input is also given as the current it drives through the source's 2 MOhm.
 
 * supplies and bias
 VDD     vdd      0      DC {vdd} PWL(0 0 2u {vdd})
@@ -42,10 +43,23 @@ tran 20n 60u 0 200n
 meas tran i_zero avg i(vmeas) from=15u to=19.5u
 meas tran i_pos  avg i(vmeas) from=35u to=39.5u
 meas tran i_neg  avg i(vmeas) from=55u to=59.5u
+meas tran v_in_zero avg v(iin) from=15u to=19.5u
+meas tran v_ref_zero avg v(vref) from=15u to=19.5u
+meas tran x_zero avg v(x_f) from=15u to=19.5u
 let small = max(abs(i_zero), max(abs(i_pos - 50n), abs(i_neg - 50n)))
 let zero_na = i_zero * 1e9
 set small_tran = "$&small"
 set zero_na = "$&zero_na"
+let pos_50n_na = i_pos * 1e9
+let neg_50n_na = i_neg * 1e9
+let offset_mv = (v_in_zero - v_ref_zero) * 1e3
+let offset_na = (v_in_zero - v_ref_zero) / 2e6 * 1e9
+let x_zero_v = x_zero
+set pos_50n_na = "$&pos_50n_na"
+set neg_50n_na = "$&neg_50n_na"
+set offset_mv = "$&offset_mv"
+set offset_na = "$&offset_na"
+set x_zero_v = "$&x_zero_v"
 
 * DC sweeps, 0.1 to 12 uA in 0.1 uA steps, each sign
 * Vectors live in their own plot, so each sweep's worst leaves as a variable.
@@ -63,6 +77,10 @@ let pos_9 = i(vmeas)[89]
 set pos_0p5 = "$&pos_0p5"
 set pos_3 = "$&pos_3"
 set pos_9 = "$&pos_9"
+let pos_0p5_na = pos_0p5 * 1e9
+let x_12_v = v(x_f)[119]
+set pos_0p5_na = "$&pos_0p5_na"
+set x_12_v = "$&x_12_v"
 
 dc isig -0.1u -12u -0.1u
 let level = (vector(length(i(vmeas))) + 1) * 0.1u
@@ -76,9 +94,20 @@ let asym_0p5_pct = (abs($pos_0p5) / abs(i(vmeas)[4]) - 1) * 100
 let asym_3_pct = (abs($pos_3) / abs(i(vmeas)[29]) - 1) * 100
 let asym_9_pct = (abs($pos_9) / abs(i(vmeas)[89]) - 1) * 100
 
+let neg_0p5_na = i(vmeas)[4] * 1e9
+let x_m12_v = v(x_f)[119]
 let error_pct = max(relative, $relative_pos)
 let error_small_na = max(max(absolute, $absolute_pos), $small_tran) * 1e9
 echo "zero_na = $zero_na"
+echo "pos_50n_na = $pos_50n_na"
+echo "neg_50n_na = $neg_50n_na"
+echo "pos_0p5_na = $pos_0p5_na"
+echo "neg_0p5_na = $&neg_0p5_na"
+echo "offset_mv = $offset_mv"
+echo "offset_na = $offset_na"
+echo "x_zero_v = $x_zero_v"
+echo "x_12_v = $x_12_v"
+echo "x_m12_v = $&x_m12_v"
 echo "error_pct = $&error_pct"
 echo "error_small_na = $&error_small_na"
 echo "asym_0p5_pct = $&asym_0p5_pct"

@@ -86,6 +86,39 @@ meas tran s20 find v(sign) at=72u
 let wrong = wrong + ((s20 gt vsupply / 2) ne 1)
 meas tran s21 find v(sign) at=75u
 let wrong = wrong + ((s21 gt vsupply / 2) ne 0)
+
+* SIGN delay after each 50 nA step
+* Taken from the edge's start to the crossing of VDD/2, and zero where SIGN
+* was already right at the edge.
+let trip = vsupply / 2
+let delay_pos_zero_us = 0
+let delay_neg_zero_us = 0
+let delay_pos_full_us = 0
+let delay_neg_full_us = 0
+meas tran before_pos_zero find v(sign) at=13u
+meas tran before_neg_zero find v(sign) at=19u
+meas tran before_pos_full find v(sign) at=46u
+meas tran before_neg_full find v(sign) at=52u
+if before_pos_zero < trip
+  meas tran cross_pos_zero when v(sign)=$&trip rise=1 td=13u
+  let delay_pos_zero_us = (cross_pos_zero - 13u) * 1e6
+end
+if before_neg_zero > trip
+  meas tran cross_neg_zero when v(sign)=$&trip fall=1 td=19u
+  let delay_neg_zero_us = (cross_neg_zero - 19u) * 1e6
+end
+if before_pos_full < trip
+  meas tran cross_pos_full when v(sign)=$&trip rise=1 td=46u
+  let delay_pos_full_us = (cross_pos_full - 46u) * 1e6
+end
+if before_neg_full > trip
+  meas tran cross_neg_full when v(sign)=$&trip fall=1 td=52u
+  let delay_neg_full_us = (cross_neg_full - 52u) * 1e6
+end
+echo "delay_pos_zero_us = $&delay_pos_zero_us"
+echo "delay_neg_zero_us = $&delay_neg_zero_us"
+echo "delay_pos_full_us = $&delay_pos_full_us"
+echo "delay_neg_full_us = $&delay_neg_full_us"
 echo "errors = $&wrong"
 .endc
 .end

@@ -9,20 +9,22 @@ foreach library {measure spice fixture sweep loop} {
 # loop breaks
 # Each loop is opened at the listed device terminals (d g s b counted from
 # 1). A gate break moves the gate alone to the load side. The conveyor is
-# split at its output, the two output cascode drains on the driver side,
-# because IIN also reaches the amplifier through the source's 2 MOhm and the
-# bench's VREF node, a second path that a break at the pick-off leaves
-# closed. The ladder buffer is split at its output too, the drains of XAM
-# and XAO on the driver side and every gate on G on the load side, because
-# XAM is diode-connected and the reference units close a second path
-# through G. The outer node is the driver or load node as the top level
-# sees it, which for a port is the net outside the block. The ladder's loops
-# carry the DAC current whatever the input, which only moves its branch
-# units between triode and saturation, so they are measured at the ends of
-# the range.
+# split at its output, the drains of the pass stack and the P output's
+# cascode on the driver side, because IIN also reaches the amplifier through
+# the source's 2 MOhm and the bench's VREF node, a second path that a break
+# at the pick-off leaves closed. Its P path runs through the GP buffer. The
+# P replica drives its own gate through a copy of that buffer, a local loop
+# opened at the replica's gate. The ladder buffer is split at its output
+# too, the drains of XAM and XAO on the driver side and every gate on G on
+# the load side, because XAM is diode-connected and the reference units
+# close a second path through G. The outer node is the driver or load node
+# as the top level sees it, which for a port is the net outside the block.
+# The ladder's loops carry the DAC current whatever the input, which only
+# moves its branch units between triode and saturation, so they are
+# measured at the ends of the range.
 set loops {
-  conveyor  cloq_absval  IIN   drive {XNC0 1 XPC0 1} xdut.xabs.     iin              all
-  fold      cloq_absval  fold  load  {XF0 2}         xdut.xabs.     xdut.xabs.fold   all
+  conveyor  cloq_absval  IIN   drive {XNP1 1 XPC0 1} xdut.xabs.     iin              all
+  replica   cloq_absval  rpg   load  {XRP 2}         xdut.xabs.     xdut.xabs.rpg    all
   fanout    cloq_fanout  X     load  {XN1 2}         xdut.xfan.     xdut.x           all
   reference cloq_ladder  X     load  {XAP 2}         xdut.xcore.xl. xdut.xcore.xl.x  ends
   buffer    cloq_ladder  G     drive {XAM 1 XAO 1}   xdut.xcore.xl. xdut.xcore.xl.g  ends

@@ -1,5 +1,5 @@
 *------------------------------------------------------------------------------
-* cloq_absval.spice   class-AB current conveyor, rectifier and sign
+* cloq_absval.spice   class-AB conveyor with pass-stack rectifier
 *------------------------------------------------------------------------------
 
 .subckt cloq_absval VDD VSS VREF IIN X XREF SIGN NBA PBA NCAS PCAS
@@ -10,176 +10,140 @@
 
 * Translinear class-AB input. Each branch holds an NMOS and a PMOS in series
 * between two level shifters, so its current is the shifter bias times
-* exp(+-(IIN - VREF) / 2nUT): about 30 nA each at balance, microamperes on a
-* step. The balance point is set by symmetry, not by device thresholds.
+* exp(+-(IIN - VREF) / 2nUT). The balance point is set by symmetry, not by
+* device thresholds.
 
 * input node
-XA1    sense  IIN    VSS    rppd         w=0.5u   l=2u                                                           $ series pick-off of IIN
+XA1    sense  IIN    VSS    rppd         w=0.5u   l=2u
 
 * local bias
-XQP0   nq     PBA    qp1    VDD  sg13_lv_pmos w=1u     l=10u         ad=0.34p as=0.34p pd=2.68u ps=2.68u         $ about 30 nA, two in series
+XQP0   nq     PBA    qp1    VDD  sg13_lv_pmos w=1u     l=10u         ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XQP1   qp1    PBA    VDD    VDD  sg13_lv_pmos w=1u     l=10u         ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XQN    nq     nq     VSS    VSS  sg13_lv_nmos w=1u     l=4u          ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
-* level shifters, VREF and IIN each moved down by one VGS and one VSG
-XLN1   VDD    VREF   ls1    VSS  sg13_lv_nmos w=2u     l=2u          ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XLP1   ls1    vrs    vrs    ls1  sg13_lv_pmos w=4u     l=2u          ad=1.36p as=1.36p pd=8.68u ps=8.68u         $ own well: no body effect, so vrs stays near 0.2 V
-XLS1   vrs    nq     VSS    VSS  sg13_lv_nmos w=1u     l=4u          ad=0.34p as=0.34p pd=2.68u ps=2.68u         $ shifter bias, a copy of nq
-XLN2   VDD    sense  ls2    VSS  sg13_lv_nmos w=2u     l=2u          ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XLP2   ls2    xs     xs     ls2  sg13_lv_pmos w=4u     l=2u          ad=1.36p as=1.36p pd=8.68u ps=8.68u         $ identical to the VREF shifter
+* level shifters
+XLN1   VDD    VREF   ls1    VSS  sg13_lv_nmos w=8u     l=2u          ad=2.72p as=2.72p pd=16.68u ps=16.68u
+XLP1   ls1    vrs    vrs    ls1  sg13_lv_pmos w=16u    l=2u          ad=5.44p as=5.44p pd=32.68u ps=32.68u       $ own well
+XLS1   vrs    nq     VSS    VSS  sg13_lv_nmos w=1u     l=4u          ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XLN2   VDD    sense  ls2    VSS  sg13_lv_nmos w=8u     l=2u          ad=2.72p as=2.72p pd=16.68u ps=16.68u
+XLP2   ls2    xs     xs     ls2  sg13_lv_pmos w=16u    l=2u          ad=5.44p as=5.44p pd=32.68u ps=32.68u
 XLS2   xs     nq     VSS    VSS  sg13_lv_nmos w=1u     l=4u          ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
-* branch A pushes GP up when IIN rises
-XDA    da     da     VDD    VDD  sg13_lv_pmos w=2u     l=4u          ad=0.68p as=0.68p pd=4.68u ps=4.68u         $ L = 4u: little DIBL, so both mirrors match at low VDS
-XBA1   da     sense  sa     VSS  sg13_lv_nmos w=2u     l=2u          ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XBA2   VSS    vrs    sa     sa   sg13_lv_pmos w=4u     l=2u          ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XMA    GP     da     VDD    VDD  sg13_lv_pmos w=2u     l=4u          ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* Each branch drains through a diode like the other's, so the branch
+* devices see equal VDS. XMB is 12% narrower than XDB because its drain
+* sits on GN, about 0.25 V above db at idle, and the kit's weak-inversion
+* output conductance is about 35% per volt.
+
+* branch A pushes gpa up when IIN rises
+XDA    da     da     VDD    VDD  sg13_lv_pmos w=2u     l=4u          ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XBA1   da     sense  sa     VSS  sg13_lv_nmos w=8u     l=2u          ad=2.72p as=2.72p pd=16.68u ps=16.68u
+XBA2   dc     vrs    sa     sa   sg13_lv_pmos w=16u    l=2u          ad=5.44p as=5.44p pd=32.68u ps=32.68u
+XMA    gpa    da     VDD    VDD  sg13_lv_pmos w=2u     l=4u          ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XDC    dc     dc     VSS    VSS  sg13_lv_nmos w=1u     l=4u          ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * branch B pulls GN down when IIN falls
-XBB1   VDD    VREF   sb     VSS  sg13_lv_nmos w=2u     l=2u          ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XBB2   db     xs     sb     sb   sg13_lv_pmos w=4u     l=2u          ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XBB1   dd     VREF   sb     VSS  sg13_lv_nmos w=8u     l=2u          ad=2.72p as=2.72p pd=16.68u ps=16.68u
+XBB2   db     xs     sb     sb   sg13_lv_pmos w=16u    l=2u          ad=5.44p as=5.44p pd=32.68u ps=32.68u
+XDD    dd     dd     VDD    VDD  sg13_lv_pmos w=2u     l=4u          ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XDB    db     db     VSS    VSS  sg13_lv_nmos w=1u     l=4u          ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMB    GN     db     VSS    VSS  sg13_lv_nmos w=1u     l=4u          ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMB    GN     db     VSS    VSS  sg13_lv_nmos w=0.88u  l=4u          ad=0.3p as=0.3p pd=2.44u ps=2.44u
 
 *==============================================================================
 * Class-AB control
 *==============================================================================
 
 * floating pair
-* Small, with its replicas, because VBN and VBP charge from 1 to 2 nA after
-* power-up: at a quarter of the first size they settle in about 16 us at
-* slow_cold instead of 28 us.
-XFN    GP     VBN    GN     VSS  sg13_lv_nmos w=0.5u   l=1u          ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XFP    GN     VBP    GP     VDD  sg13_lv_pmos w=1u     l=1u          ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XFN    gpa    VBN    GN     VSS  sg13_lv_nmos w=0.5u   l=1u          ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XFP    GN     VBP    gpa    VDD  sg13_lv_pmos w=1u     l=1u          ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
-* replica stacks
-* Product law: idle per output unit is I_rep^2 / (4 I_float), about 0.16 nA (N)
-* and 0.25 nA (P) here, with I_rep near 1 nA from the stacked PBA copies.
-XIRN0  VBN    PBA    irn1   irn1 sg13_lv_pmos w=0.15u  l=10u         ad=0.051p as=0.051p pd=0.98u ps=0.98u       $ about 1.2 nA, nine in series, each in its own well
-XIRN1  irn1   PBA    irn2   irn2 sg13_lv_pmos w=0.15u  l=10u         ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XIRN2  irn2   PBA    irn3   irn3 sg13_lv_pmos w=0.15u  l=10u         ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XIRN3  irn3   PBA    irn4   irn4 sg13_lv_pmos w=0.15u  l=10u         ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XIRN4  irn4   PBA    irn5   irn5 sg13_lv_pmos w=0.15u  l=10u         ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XIRN5  irn5   PBA    irn6   irn6 sg13_lv_pmos w=0.15u  l=10u         ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XIRN6  irn6   PBA    irn7   irn7 sg13_lv_pmos w=0.15u  l=10u         ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XIRN7  irn7   PBA    irn8   irn8 sg13_lv_pmos w=0.15u  l=10u         ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XIRN8  irn8   PBA    VDD    VDD  sg13_lv_pmos w=0.15u  l=10u         ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XRFN   VBN    VBN    rn     VSS  sg13_lv_nmos w=2u     l=1u          ad=0.68p as=0.68p pd=4.68u ps=4.68u         $ 4x the floating device
-XRN    rn     rn     VSS    VSS  sg13_lv_nmos w=1u     l=0.13u       ad=0.34p as=0.34p pd=2.68u ps=2.68u         $ one output unit
-XIRQ0  rq     PBA    irq1   irq1 sg13_lv_pmos w=0.15u  l=10u         ad=0.051p as=0.051p pd=0.98u ps=0.98u       $ about 1.2 nA, nine in series, each in its own well
-XIRQ1  irq1   PBA    irq2   irq2 sg13_lv_pmos w=0.15u  l=10u         ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XIRQ2  irq2   PBA    irq3   irq3 sg13_lv_pmos w=0.15u  l=10u         ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XIRQ3  irq3   PBA    irq4   irq4 sg13_lv_pmos w=0.15u  l=10u         ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XIRQ4  irq4   PBA    irq5   irq5 sg13_lv_pmos w=0.15u  l=10u         ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XIRQ5  irq5   PBA    irq6   irq6 sg13_lv_pmos w=0.15u  l=10u         ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XIRQ6  irq6   PBA    irq7   irq7 sg13_lv_pmos w=0.15u  l=10u         ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XIRQ7  irq7   PBA    irq8   irq8 sg13_lv_pmos w=0.15u  l=10u         ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XIRQ8  irq8   PBA    VDD    VDD  sg13_lv_pmos w=0.15u  l=10u         ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XRQ    rq     rq     VSS    VSS  sg13_lv_nmos w=1u     l=4u          ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XIRP   VBP    rq     VSS    VSS  sg13_lv_nmos w=1.4u   l=4u          ad=0.476p as=0.476p pd=3.48u ps=3.48u       $ about 2 nA, sets the P idle
-XRFP   VBP    VBP    rp     VDD  sg13_lv_pmos w=4u     l=1u          ad=1.36p as=1.36p pd=8.68u ps=8.68u         $ 4x the floating device
-XRP    rp     rp     VDD    VDD  sg13_lv_pmos w=2u     l=0.5u        ad=0.68p as=0.68p pd=4.68u ps=4.68u         $ one output unit
+* level of X
+* XREF takes gates only, so xr copies it through a PMOS and an NMOS
+* follower. The N replica and the sign copy return their current there.
+XXU    VSS    XREF   xu     xu   sg13_lv_pmos w=8u     l=1u    ng=2  ad=1.36p as=1.36p pd=10.68u ps=10.68u
+XXUB   xu     PBA    VDD    VDD  sg13_lv_pmos w=1u     l=2u          ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XXD    VDD    xu     xr     VSS  sg13_lv_nmos w=1u     l=2u          ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XXDB   xr     NBA    VSS    VSS  sg13_lv_nmos w=1u     l=1u          ad=0.34p as=0.34p pd=2.68u ps=2.68u
+
+* N replica, a pass stack on xr
+XIRN   VBN    PBA    VDD    VDD  sg13_lv_pmos w=0.2u   l=10u         ad=0.068p as=0.068p pd=1.08u ps=1.08u
+XRFN   VBN    VBN    rn     VSS  sg13_lv_nmos w=20u    l=1u    ng=4  ad=3.4p as=3.4p pd=22.68u ps=22.68u
+XRN1   rn     rn     rnm    VSS  sg13_lv_nmos w=20u    l=0.13u ng=2  ad=3.4p as=3.4p pd=22u ps=22u
+XRN2   rnm    rn     xr     VSS  sg13_lv_nmos w=20u    l=0.13u ng=2  ad=3.4p as=3.4p pd=22u ps=22u
+
+* P replica
+* One P unit whose gate is driven through a fifth-scale copy of the GP
+* buffer from its own drain, so the buffer's level shift is inside the
+* product law.
+XRP    rp     rpg    VDD    VDD  sg13_lv_pmos w=26u    l=2u    ng=2  ad=4.42p as=4.42p pd=28.68u ps=28.68u
+XRBN   VDD    rp     rga    VSS  sg13_lv_nmos w=0.8u   l=1u          ad=0.27p as=0.27p pd=2.28u ps=2.28u
+XRBNB  rga    NBA    VSS    VSS  sg13_lv_nmos w=1u     l=5u          ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XRBP   VSS    rga    rpg    rpg  sg13_lv_pmos w=0.8u   l=1u          ad=0.27p as=0.27p pd=2.28u ps=2.28u
+XRBPB  rpg    PBA    VDD    VDD  sg13_lv_pmos w=0.8u   l=1u          ad=0.27p as=0.27p pd=2.28u ps=2.28u
+XRFP   VBP    VBP    rp     rp   sg13_lv_pmos w=5u     l=1u          ad=1.7p as=1.7p pd=10.68u ps=10.68u
+XIRP   VBP    NBA    irp    VSS  sg13_lv_nmos w=0.2u   l=10u         ad=0.068p as=0.068p pd=1.08u ps=1.08u
+XIRPC  irp    NBA    VSS    VSS  sg13_lv_nmos w=0.2u   l=10u         ad=0.068p as=0.068p pd=1.08u ps=1.08u
 
 * start-up clamp
-* Until NBA comes up, off is high and both output gates are held in their off
-* state. Without it GP lags the supply ramp and both outputs conduct when the
-* cascode gates arrive.
-XOP0   off    VSS    op1    VDD  sg13_lv_pmos w=0.15u  l=10u         ad=0.051p as=0.051p pd=0.98u ps=0.98u       $ weak pull-up, about 0.1 uA, six in series
+XOP0   off    VSS    op1    VDD  sg13_lv_pmos w=0.15u  l=10u         ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XOP1   op1    VSS    op2    VDD  sg13_lv_pmos w=0.15u  l=10u         ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XOP2   op2    VSS    op3    VDD  sg13_lv_pmos w=0.15u  l=10u         ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XOP3   op3    VSS    op4    VDD  sg13_lv_pmos w=0.15u  l=10u         ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XOP4   op4    VSS    op5    VDD  sg13_lv_pmos w=0.15u  l=10u         ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XOP5   op5    VSS    VDD    VDD  sg13_lv_pmos w=0.15u  l=10u         ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XON    off    NBA    VSS    VSS  sg13_lv_nmos w=1u     l=1u          ad=0.34p as=0.34p pd=2.68u ps=2.68u         $ overrides it once the bias runs
+XON    off    NBA    VSS    VSS  sg13_lv_nmos w=1u     l=1u          ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XOIN   offb   off    VSS    VSS  sg13_lv_nmos w=0.3u   l=0.5u        ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XOIP   offb   off    VDD    VDD  sg13_lv_pmos w=0.3u   l=0.5u        ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XSN    GN     off    VSS    VSS  sg13_lv_nmos w=0.3u   l=0.5u        ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XSA    gpa    offb   VDD    VDD  sg13_lv_pmos w=0.3u   l=0.5u        ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XSP    GP     offb   VDD    VDD  sg13_lv_pmos w=0.3u   l=0.5u        ad=0.102p as=0.102p pd=1.28u ps=1.28u
 
 *==============================================================================
-* Output pair and copies
+* GP buffer
 *==============================================================================
 
-* NMOS units of 1u/0.13u: the short device has the highest VGS at idle, which
-* keeps the GN drive out of triode
+* NMOS follower down, PMOS follower back up, so GP sits about 0.15 V above
+* gpa, which keeps XMA out of triode at idle
+XBN    VDD    gpa    ga     VSS  sg13_lv_nmos w=4u     l=1u          ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XBNB   ga     NBA    VSS    VSS  sg13_lv_nmos w=1u     l=1u          ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XBP    VSS    ga     GP     GP   sg13_lv_pmos w=4u     l=1u          ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XBPB0  GP     PBA    VDD    VDD  sg13_lv_pmos w=1u     l=1u          ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XBPB1  GP     PBA    VDD    VDD  sg13_lv_pmos w=1u     l=1u          ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XBPB2  GP     PBA    VDD    VDD  sg13_lv_pmos w=1u     l=1u          ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XBPB3  GP     PBA    VDD    VDD  sg13_lv_pmos w=1u     l=1u          ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
-* N output, sinks from IIN
-XN00   n0     GN     VSS    VSS  sg13_lv_nmos w=1u     l=0.13u       ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XN01   n0     GN     VSS    VSS  sg13_lv_nmos w=1u     l=0.13u       ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XN02   n0     GN     VSS    VSS  sg13_lv_nmos w=1u     l=0.13u       ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XN03   n0     GN     VSS    VSS  sg13_lv_nmos w=1u     l=0.13u       ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XN04   n0     GN     VSS    VSS  sg13_lv_nmos w=1u     l=0.13u       ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XN05   n0     GN     VSS    VSS  sg13_lv_nmos w=1u     l=0.13u       ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XN06   n0     GN     VSS    VSS  sg13_lv_nmos w=1u     l=0.13u       ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XN07   n0     GN     VSS    VSS  sg13_lv_nmos w=1u     l=0.13u       ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XNC0   IIN    NCAS   n0     VSS  sg13_lv_nmos w=32u    l=2u    ng=4  ad=6.8p as=6.8p pd=41.7u ps=41.7u           $ L = 2u: the copy's foot follows its drain 4x less
+*==============================================================================
+* Pass stack and P pair
+*==============================================================================
 
-* N copy into the fold input
-XN10   n1     GN     VSS    VSS  sg13_lv_nmos w=1u     l=0.13u       ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XN11   n1     GN     VSS    VSS  sg13_lv_nmos w=1u     l=0.13u       ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XN12   n1     GN     VSS    VSS  sg13_lv_nmos w=1u     l=0.13u       ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XN13   n1     GN     VSS    VSS  sg13_lv_nmos w=1u     l=0.13u       ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XN14   n1     GN     VSS    VSS  sg13_lv_nmos w=1u     l=0.13u       ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XN15   n1     GN     VSS    VSS  sg13_lv_nmos w=1u     l=0.13u       ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XN16   n1     GN     VSS    VSS  sg13_lv_nmos w=1u     l=0.13u       ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XN17   n1     GN     VSS    VSS  sg13_lv_nmos w=1u     l=0.13u       ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XNC1   fold   NCAS   n1     VSS  sg13_lv_nmos w=32u    l=2u    ng=4  ad=6.8p as=6.8p pd=41.7u ps=41.7u           $ same as XNC0
+* pass stack, IIN to X
+XNP1   IIN    GN     np     VSS  sg13_lv_nmos w=40u    l=0.13u ng=4  ad=6.8p as=6.8p pd=43.4u ps=43.4u
+XNP0   np     GN     X      VSS  sg13_lv_nmos w=40u    l=0.13u ng=4  ad=6.8p as=6.8p pd=43.4u ps=43.4u
 
-* P output, sources into IIN
-XP00   p0     GP     VDD    VDD  sg13_lv_pmos w=2u     l=0.5u        ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XP01   p0     GP     VDD    VDD  sg13_lv_pmos w=2u     l=0.5u        ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XP02   p0     GP     VDD    VDD  sg13_lv_pmos w=2u     l=0.5u        ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XP03   p0     GP     VDD    VDD  sg13_lv_pmos w=2u     l=0.5u        ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XP04   p0     GP     VDD    VDD  sg13_lv_pmos w=2u     l=0.5u        ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XP05   p0     GP     VDD    VDD  sg13_lv_pmos w=2u     l=0.5u        ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XP06   p0     GP     VDD    VDD  sg13_lv_pmos w=2u     l=0.5u        ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XP07   p0     GP     VDD    VDD  sg13_lv_pmos w=2u     l=0.5u        ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XPC0   IIN    PCAS   p0     VDD  sg13_lv_pmos w=16u    l=0.5u  ng=4  ad=3.4p as=3.4p pd=21.7u ps=21.7u
+* P output into IIN
+XP00   p0     GP     VDD    VDD  sg13_lv_pmos w=26u    l=2u    ng=2  ad=4.42p as=4.42p pd=28.68u ps=28.68u
+XP01   p0     GP     VDD    VDD  sg13_lv_pmos w=26u    l=2u    ng=2  ad=4.42p as=4.42p pd=28.68u ps=28.68u
+XP02   p0     GP     VDD    VDD  sg13_lv_pmos w=26u    l=2u    ng=2  ad=4.42p as=4.42p pd=28.68u ps=28.68u
+XP03   p0     GP     VDD    VDD  sg13_lv_pmos w=26u    l=2u    ng=2  ad=4.42p as=4.42p pd=28.68u ps=28.68u
+XPC0   IIN    PCAS   p0     VDD   sg13_lv_pmos w=32u    l=0.5u  ng=4  ad=6.8p as=6.8p pd=41.7u ps=41.7u
 
 * P copy into X
-XP10   p1     GP     VDD    VDD  sg13_lv_pmos w=2u     l=0.5u        ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XP11   p1     GP     VDD    VDD  sg13_lv_pmos w=2u     l=0.5u        ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XP12   p1     GP     VDD    VDD  sg13_lv_pmos w=2u     l=0.5u        ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XP13   p1     GP     VDD    VDD  sg13_lv_pmos w=2u     l=0.5u        ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XP14   p1     GP     VDD    VDD  sg13_lv_pmos w=2u     l=0.5u        ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XP15   p1     GP     VDD    VDD  sg13_lv_pmos w=2u     l=0.5u        ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XP16   p1     GP     VDD    VDD  sg13_lv_pmos w=2u     l=0.5u        ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XP17   p1     GP     VDD    VDD  sg13_lv_pmos w=2u     l=0.5u        ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XPC1   X      PCAS   p1     VDD  sg13_lv_pmos w=16u    l=0.5u  ng=4  ad=3.4p as=3.4p pd=21.7u ps=21.7u
-
-*==============================================================================
-* Fold mirror
-*==============================================================================
-
-* Diode-connected low-voltage cascode mirror with a cascode gate of its own.
-* pcasf sits about 0.45 V below VDD, above PCAS, so that the input cascode
-* stays saturated down to about 0.2 uA. Above 5 uA XF0 and XF1 enter triode
-* together, at equal drain voltage, so the ratio holds.
-XCFP   pcasf  pcasf  VDD    VDD  sg13_lv_pmos w=0.3u   l=8u          ad=0.102p as=0.102p pd=1.28u ps=1.28u       $ about 0.45 V below VDD at 30 nA
-XCFN   pcasf  nq     VSS    VSS  sg13_lv_nmos w=1u     l=4u          ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XF0    f0     fold   VDD    VDD  sg13_lv_pmos w=20u    l=1u    ng=4  ad=4.25p as=4.25p pd=26.7u ps=26.7u
-XFC0   fold   pcasf  f0     f0   sg13_lv_pmos w=32u    l=0.5u  ng=4  ad=6.8p as=6.8p pd=41.7u ps=41.7u           $ own well, wide: small VSG change over the range
-XF1    f1     fold   VDD    VDD  sg13_lv_pmos w=20u    l=1u    ng=4  ad=4.25p as=4.25p pd=26.7u ps=26.7u
-XFC1   X      pcasf  f1     f1   sg13_lv_pmos w=32u    l=0.5u  ng=4  ad=6.8p as=6.8p pd=41.7u ps=41.7u
+XP10   p1     GP     VDD    VDD  sg13_lv_pmos w=26u    l=2u    ng=2  ad=4.42p as=4.42p pd=28.68u ps=28.68u
+XP11   p1     GP     VDD    VDD  sg13_lv_pmos w=26u    l=2u    ng=2  ad=4.42p as=4.42p pd=28.68u ps=28.68u
+XP12   p1     GP     VDD    VDD  sg13_lv_pmos w=26u    l=2u    ng=2  ad=4.42p as=4.42p pd=28.68u ps=28.68u
+XP13   p1     GP     VDD    VDD  sg13_lv_pmos w=26u    l=2u    ng=2  ad=4.42p as=4.42p pd=28.68u ps=28.68u
+XPC1   X      PCAS   p1     VDD   sg13_lv_pmos w=32u    l=0.5u  ng=4  ad=6.8p as=6.8p pd=41.7u ps=41.7u
 
 *==============================================================================
 * Sign detector
 *==============================================================================
 
-* half-size N and P copies on their own node, 25 nA each at 50 nA in
-XN20   n2     GN     VSS    VSS  sg13_lv_nmos w=1u     l=0.13u       ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XN21   n2     GN     VSS    VSS  sg13_lv_nmos w=1u     l=0.13u       ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XN22   n2     GN     VSS    VSS  sg13_lv_nmos w=1u     l=0.13u       ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XN23   n2     GN     VSS    VSS  sg13_lv_nmos w=1u     l=0.13u       ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XP20   p2     GP     VDD    VDD  sg13_lv_pmos w=2u     l=0.5u        ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XP21   p2     GP     VDD    VDD  sg13_lv_pmos w=2u     l=0.5u        ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XP22   p2     GP     VDD    VDD  sg13_lv_pmos w=2u     l=0.5u        ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XP23   p2     GP     VDD    VDD  sg13_lv_pmos w=2u     l=0.5u        ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XNC2   detect NCAS   n2     VSS  sg13_lv_nmos w=2u     l=0.5u        ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XPC2   detect PCAS   p2     VDD  sg13_lv_pmos w=2u     l=0.5u        ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* half-size copy of the pass stack on xr against a quarter P device
+XNS1   detect GN     nsm    VSS  sg13_lv_nmos w=20u    l=0.13u ng=2  ad=3.4p as=3.4p pd=22u ps=22u
+XNS0   nsm    GN     xr     VSS  sg13_lv_nmos w=20u    l=0.13u ng=2  ad=3.4p as=3.4p pd=22u ps=22u
+XPS    detect GP     VDD    VDD  sg13_lv_pmos w=26u    l=2u    ng=2  ad=4.42p as=4.42p pd=28.68u ps=28.68u
 
 * three inversions, SIGN high for current into IIN
-XI1N   s1     detect VSS    VSS  sg13_lv_nmos w=0.3u   l=2u          ad=0.102p as=0.102p pd=1.28u ps=1.28u       $ trips within 1 us at 50 nA
+XI1N   s1     detect VSS    VSS  sg13_lv_nmos w=0.3u   l=2u          ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XI1P   s1     detect VDD    VDD  sg13_lv_pmos w=0.3u   l=1u          ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XI2N   s2     s1     VSS    VSS  sg13_lv_nmos w=0.3u   l=0.5u        ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XI2P   s2     s1     VDD    VDD  sg13_lv_pmos w=0.6u   l=0.5u        ad=0.204p as=0.204p pd=1.88u ps=1.88u
@@ -191,18 +155,17 @@ XI3P   SIGN   s2     VDD    VDD  sg13_lv_pmos w=1u     l=0.13u       ad=0.34p as
 *==============================================================================
 
 * Miller capacitors driven from IIN through a follower, so the feed-forward
-* path (a right-half-plane zero at 50 nA and idle) is gone. The follower
-* bias sets the margin at 12 uA.
-XVF    VDD    sense  xf     VSS  sg13_lv_nmos w=16u    l=1u    ng=2  ad=4.08p as=4.08p pd=25u ps=25u               $ wide for gm at +12 uA, fast_hot
-XVS    xf     nq     VSS    VSS  sg13_lv_nmos w=40u    l=4u          ad=13.6p as=13.6p pd=80.68u ps=80.68u       $ about 7 uA, the 1u diode is narrow
-XCMP   xf     GP     cap_cmim     w=14u    l=14u
+* path is gone
+XVF    VDD    sense  xf     VSS  sg13_lv_nmos w=16u    l=1u    ng=2  ad=4.08p as=4.08p pd=25u ps=25u
+XVS    xf     nq     VSS    VSS  sg13_lv_nmos w=40u    l=4u          ad=13.6p as=13.6p pd=80.68u ps=80.68u
+XCMP   xf     gpa    cap_cmim     w=14u    l=14u
 XCMN   xf     GN     cap_cmim     w=14u    l=14u
 
 * wire estimates
 CINPUT IIN    VSS    50f
-CGP    GP     VSS    30f
+CGPA   gpa    VSS    10f
+CGP    GP     VSS    50f
 CGN    GN     VSS    30f
-CFOLD  fold   VSS    100f
 CX     X      VSS    50f
 CSIGN  detect VSS    10f
 
