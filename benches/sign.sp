@@ -89,8 +89,13 @@ let wrong = wrong + ((s21 gt vsupply / 2) ne 0)
 
 * SIGN delay after each 50 nA step
 * Taken from the edge's start to the crossing of VDD/2, and zero where SIGN
-* was already right at the edge.
+* was already right at the edge. A crossing that never comes keeps its
+* preset of 1 s, so the delay then reads about 1e6 us.
 let trip = vsupply / 2
+let cross_pos_zero = 1
+let cross_neg_zero = 1
+let cross_pos_full = 1
+let cross_neg_full = 1
 let delay_pos_zero_us = 0
 let delay_neg_zero_us = 0
 let delay_pos_full_us = 0

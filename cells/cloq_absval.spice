@@ -71,7 +71,7 @@ XRN1   rn     rn     rnm    VSS  sg13_lv_nmos w=20u    l=0.13u ng=2  ad=3.4p as=
 XRN2   rnm    rn     xr     VSS  sg13_lv_nmos w=20u    l=0.13u ng=2  ad=3.4p as=3.4p pd=22u ps=22u
 
 * P replica
-* One P unit whose gate is driven through a fifth-scale copy of the GP
+* One P unit whose gate is driven through a scaled copy of the GP
 * buffer from its own drain, so the buffer's level shift is inside the
 * product law.
 XRP    rp     rpg    VDD    VDD  sg13_lv_pmos w=26u    l=2u    ng=2  ad=4.42p as=4.42p pd=28.68u ps=28.68u
@@ -80,6 +80,7 @@ XRBNB  rga    NBA    VSS    VSS  sg13_lv_nmos w=1u     l=5u          ad=0.34p as
 XRBP   VSS    rga    rpg    rpg  sg13_lv_pmos w=0.8u   l=1u          ad=0.27p as=0.27p pd=2.28u ps=2.28u
 XRBPB  rpg    PBA    VDD    VDD  sg13_lv_pmos w=0.8u   l=1u          ad=0.27p as=0.27p pd=2.28u ps=2.28u
 XRFP   VBP    VBP    rp     rp   sg13_lv_pmos w=5u     l=1u          ad=1.7p as=1.7p pd=10.68u ps=10.68u
+XCRP   rp     VSS    cap_cmim     w=12u    l=12u                                                          $ dominant pole of the replica loop
 XIRP   VBP    NBA    irp    VSS  sg13_lv_nmos w=0.2u   l=10u         ad=0.068p as=0.068p pd=1.08u ps=1.08u
 XIRPC  irp    NBA    VSS    VSS  sg13_lv_nmos w=0.2u   l=10u         ad=0.068p as=0.068p pd=1.08u ps=1.08u
 
@@ -103,13 +104,13 @@ XSP    GP     offb   VDD    VDD  sg13_lv_pmos w=0.3u   l=0.5u        ad=0.102p a
 
 * NMOS follower down, PMOS follower back up, so GP sits about 0.15 V above
 * gpa, which keeps XMA out of triode at idle
-XBN    VDD    gpa    ga     VSS  sg13_lv_nmos w=4u     l=1u          ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XBNB   ga     NBA    VSS    VSS  sg13_lv_nmos w=1u     l=1u          ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XBP    VSS    ga     GP     GP   sg13_lv_pmos w=4u     l=1u          ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XBPB0  GP     PBA    VDD    VDD  sg13_lv_pmos w=1u     l=1u          ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XBPB1  GP     PBA    VDD    VDD  sg13_lv_pmos w=1u     l=1u          ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XBPB2  GP     PBA    VDD    VDD  sg13_lv_pmos w=1u     l=1u          ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XBPB3  GP     PBA    VDD    VDD  sg13_lv_pmos w=1u     l=1u          ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XBN    VDD    gpa    ga     VSS  sg13_lv_nmos w=16u    l=1u    ng=4  ad=2.72p as=2.72p pd=20.68u ps=20.68u
+XBNB   ga     NBA    VSS    VSS  sg13_lv_nmos w=4u     l=1u          ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XBP    VSS    ga     GP     GP   sg13_lv_pmos w=16u    l=1u    ng=4  ad=2.72p as=2.72p pd=20.68u ps=20.68u
+XBPB0  GP     PBA    VDD    VDD  sg13_lv_pmos w=4u     l=1u          ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XBPB1  GP     PBA    VDD    VDD  sg13_lv_pmos w=4u     l=1u          ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XBPB2  GP     PBA    VDD    VDD  sg13_lv_pmos w=4u     l=1u          ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XBPB3  GP     PBA    VDD    VDD  sg13_lv_pmos w=4u     l=1u          ad=1.36p as=1.36p pd=8.68u ps=8.68u
 
 *==============================================================================
 * Pass stack and P pair
@@ -124,23 +125,25 @@ XP00   p0     GP     VDD    VDD  sg13_lv_pmos w=26u    l=2u    ng=2  ad=4.42p as
 XP01   p0     GP     VDD    VDD  sg13_lv_pmos w=26u    l=2u    ng=2  ad=4.42p as=4.42p pd=28.68u ps=28.68u
 XP02   p0     GP     VDD    VDD  sg13_lv_pmos w=26u    l=2u    ng=2  ad=4.42p as=4.42p pd=28.68u ps=28.68u
 XP03   p0     GP     VDD    VDD  sg13_lv_pmos w=26u    l=2u    ng=2  ad=4.42p as=4.42p pd=28.68u ps=28.68u
-XPC0   IIN    PCAS   p0     VDD   sg13_lv_pmos w=32u    l=0.5u  ng=4  ad=6.8p as=6.8p pd=41.7u ps=41.7u
+XPC0   IIN    PCAS   p0     VDD  sg13_lv_pmos w=32u    l=0.5u  ng=4  ad=6.8p as=6.8p pd=41.7u ps=41.7u
 
 * P copy into X
 XP10   p1     GP     VDD    VDD  sg13_lv_pmos w=26u    l=2u    ng=2  ad=4.42p as=4.42p pd=28.68u ps=28.68u
 XP11   p1     GP     VDD    VDD  sg13_lv_pmos w=26u    l=2u    ng=2  ad=4.42p as=4.42p pd=28.68u ps=28.68u
 XP12   p1     GP     VDD    VDD  sg13_lv_pmos w=26u    l=2u    ng=2  ad=4.42p as=4.42p pd=28.68u ps=28.68u
 XP13   p1     GP     VDD    VDD  sg13_lv_pmos w=26u    l=2u    ng=2  ad=4.42p as=4.42p pd=28.68u ps=28.68u
-XPC1   X      PCAS   p1     VDD   sg13_lv_pmos w=32u    l=0.5u  ng=4  ad=6.8p as=6.8p pd=41.7u ps=41.7u
+XPC1   X      PCAS   p1     VDD  sg13_lv_pmos w=32u    l=0.5u  ng=4  ad=6.8p as=6.8p pd=41.7u ps=41.7u
 
 *==============================================================================
 * Sign detector
 *==============================================================================
 
-* half-size copy of the pass stack on xr against a quarter P device
+* half-size copy of the pass stack on xr against a quarter P device, the
+* latter through a small cascode so that detect carries little junction
 XNS1   detect GN     nsm    VSS  sg13_lv_nmos w=20u    l=0.13u ng=2  ad=3.4p as=3.4p pd=22u ps=22u
 XNS0   nsm    GN     xr     VSS  sg13_lv_nmos w=20u    l=0.13u ng=2  ad=3.4p as=3.4p pd=22u ps=22u
-XPS    detect GP     VDD    VDD  sg13_lv_pmos w=26u    l=2u    ng=2  ad=4.42p as=4.42p pd=28.68u ps=28.68u
+XPS    psd    GP     VDD    VDD  sg13_lv_pmos w=26u    l=2u    ng=2  ad=4.42p as=4.42p pd=28.68u ps=28.68u
+XPSC   detect PCAS   psd    VDD  sg13_lv_pmos w=1u     l=0.5u        ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * three inversions, SIGN high for current into IIN
 XI1N   s1     detect VSS    VSS  sg13_lv_nmos w=0.3u   l=2u          ad=0.102p as=0.102p pd=1.28u ps=1.28u
