@@ -17,8 +17,8 @@
 XA1    sense  IIN    VSS    rppd         w=0.5u   l=2u
 
 * local bias
-XQP0   nq     PBA    qp1    VDD  sg13_lv_pmos w=1u     l=10u         ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XQP1   qp1    PBA    VDD    VDD  sg13_lv_pmos w=1u     l=10u         ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XQP0   nq     PBA    qp1    VDD  sg13_lv_pmos w=2u     l=10u         ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XQP1   qp1    PBA    VDD    VDD  sg13_lv_pmos w=2u     l=10u         ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XQN    nq     nq     VSS    VSS  sg13_lv_nmos w=1u     l=4u          ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * level shifters
@@ -66,7 +66,7 @@ XXDB   xr     NBA    VSS    VSS  sg13_lv_nmos w=1u     l=1u          ad=0.34p as
 
 * N replica, a pass stack on xr
 XIRN   VBN    PBA    VDD    VDD  sg13_lv_pmos w=0.2u   l=10u         ad=0.068p as=0.068p pd=1.08u ps=1.08u
-XRFN   VBN    VBN    rn     VSS  sg13_lv_nmos w=20u    l=1u    ng=4  ad=3.4p as=3.4p pd=22.68u ps=22.68u
+XRFN   VBN    VBN    rn     VSS  sg13_lv_nmos w=10u    l=1u    ng=2  ad=1.7p as=1.7p pd=12.68u ps=12.68u
 XRN1   rn     rn     rnm    VSS  sg13_lv_nmos w=20u    l=0.13u ng=2  ad=3.4p as=3.4p pd=22u ps=22u
 XRN2   rnm    rn     xr     VSS  sg13_lv_nmos w=20u    l=0.13u ng=2  ad=3.4p as=3.4p pd=22u ps=22u
 
@@ -79,7 +79,7 @@ XRBN   VDD    rp     rga    VSS  sg13_lv_nmos w=0.8u   l=1u          ad=0.27p as
 XRBNB  rga    NBA    VSS    VSS  sg13_lv_nmos w=1u     l=5u          ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XRBP   VSS    rga    rpg    rpg  sg13_lv_pmos w=0.8u   l=1u          ad=0.27p as=0.27p pd=2.28u ps=2.28u
 XRBPB  rpg    PBA    VDD    VDD  sg13_lv_pmos w=0.8u   l=1u          ad=0.27p as=0.27p pd=2.28u ps=2.28u
-XRFP   VBP    VBP    rp     rp   sg13_lv_pmos w=5u     l=1u          ad=1.7p as=1.7p pd=10.68u ps=10.68u
+XRFP   VBP    VBP    rp     rp   sg13_lv_pmos w=2.5u   l=1u          ad=0.85p as=0.85p pd=5.68u ps=5.68u
 XCRP   rp     VSS    cap_cmim     w=12u    l=12u                                                          $ dominant pole of the replica loop
 XIRP   VBP    NBA    irp    VSS  sg13_lv_nmos w=0.2u   l=10u         ad=0.068p as=0.068p pd=1.08u ps=1.08u
 XIRPC  irp    NBA    VSS    VSS  sg13_lv_nmos w=0.2u   l=10u         ad=0.068p as=0.068p pd=1.08u ps=1.08u
@@ -103,9 +103,13 @@ XSP    GP     offb   VDD    VDD  sg13_lv_pmos w=0.3u   l=0.5u        ad=0.102p a
 *==============================================================================
 
 * NMOS follower down, PMOS follower back up, so GP sits about 0.15 V above
-* gpa, which keeps XMA out of triode at idle
+* gpa, which keeps XMA out of triode at idle. XCBP bypasses the buffer. It
+* is bootstrapped at low frequency, but where the buffer lags it loads gpa
+* and cuts the path from IIN through XCMP and the P output, whose loop
+* otherwise crosses near 15 MHz at -12 uA and oscillates there.
 XBN    VDD    gpa    ga     VSS  sg13_lv_nmos w=16u    l=1u    ng=4  ad=2.72p as=2.72p pd=20.68u ps=20.68u
 XBNB   ga     NBA    VSS    VSS  sg13_lv_nmos w=4u     l=1u          ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XCBP   gpa    GP     cap_cmim     w=40u    l=40u
 XBP    VSS    ga     GP     GP   sg13_lv_pmos w=16u    l=1u    ng=4  ad=2.72p as=2.72p pd=20.68u ps=20.68u
 XBPB0  GP     PBA    VDD    VDD  sg13_lv_pmos w=4u     l=1u          ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XBPB1  GP     PBA    VDD    VDD  sg13_lv_pmos w=4u     l=1u          ad=1.36p as=1.36p pd=8.68u ps=8.68u
@@ -161,8 +165,8 @@ XI3P   SIGN   s2     VDD    VDD  sg13_lv_pmos w=1u     l=0.13u       ad=0.34p as
 * path is gone
 XVF    VDD    sense  xf     VSS  sg13_lv_nmos w=16u    l=1u    ng=2  ad=4.08p as=4.08p pd=25u ps=25u
 XVS    xf     nq     VSS    VSS  sg13_lv_nmos w=40u    l=4u          ad=13.6p as=13.6p pd=80.68u ps=80.68u
-XCMP   xf     gpa    cap_cmim     w=14u    l=14u
-XCMN   xf     GN     cap_cmim     w=14u    l=14u
+XCMP   xf     gpa    cap_cmim     w=20u    l=20u
+XCMN   xf     GN     cap_cmim     w=20u    l=20u
 
 * wire estimates
 CINPUT IIN    VSS    50f
