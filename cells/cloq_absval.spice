@@ -142,11 +142,12 @@ XPC1   X      PCAS   p1     VDD  sg13_lv_pmos w=32u    l=0.5u  ng=4  ad=6.8p as=
 * Sign detector
 *==============================================================================
 
-* half-size copy of the pass stack on xr against a quarter P device, the
-* latter through a small cascode so that detect carries little junction
-XNS1   detect GN     nsm    VSS  sg13_lv_nmos w=20u    l=0.13u ng=2  ad=3.4p as=3.4p pd=22u ps=22u
-XNS0   nsm    GN     xr     VSS  sg13_lv_nmos w=20u    l=0.13u ng=2  ad=3.4p as=3.4p pd=22u ps=22u
-XPS    psd    GP     VDD    VDD  sg13_lv_pmos w=26u    l=2u    ng=2  ad=4.42p as=4.42p pd=28.68u ps=28.68u
+* copy of the pass stack on xr against half a P device, the latter through
+* a small cascode so that detect carries little junction
+XNS1   detect GN     nsm    VSS  sg13_lv_nmos w=40u    l=0.13u ng=4  ad=6.8p as=6.8p pd=43.4u ps=43.4u
+XNS0   nsm    GN     xr     VSS  sg13_lv_nmos w=40u    l=0.13u ng=4  ad=6.8p as=6.8p pd=43.4u ps=43.4u
+XPS0   psd    GP     VDD    VDD  sg13_lv_pmos w=26u    l=2u    ng=2  ad=4.42p as=4.42p pd=28.68u ps=28.68u
+XPS1   psd    GP     VDD    VDD  sg13_lv_pmos w=26u    l=2u    ng=2  ad=4.42p as=4.42p pd=28.68u ps=28.68u
 XPSC   detect PCAS   psd    VDD  sg13_lv_pmos w=1u     l=0.5u        ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * three inversions, SIGN high for current into IIN
