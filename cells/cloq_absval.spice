@@ -105,11 +105,11 @@ XSP    GP     offb   VDD    VDD  sg13_lv_pmos w=0.3u   l=0.5u        ad=0.102p a
 * NMOS follower down, PMOS follower back up, so GP sits about 0.15 V above
 * gpa, which keeps XMA out of triode at idle. XCBP bypasses the buffer. It
 * is bootstrapped at low frequency, but where the buffer lags it loads gpa
-* and cuts the path from IIN through XCMP and the P output, whose loop
-* otherwise crosses near 15 MHz at -12 uA and oscillates there.
+* and cuts the loop from IIN through XCMP, the buffer and the P output.
+* Without it that loop is unstable at -12 uA.
 XBN    VDD    gpa    ga     VSS  sg13_lv_nmos w=16u    l=1u    ng=4  ad=2.72p as=2.72p pd=20.68u ps=20.68u
 XBNB   ga     NBA    VSS    VSS  sg13_lv_nmos w=4u     l=1u          ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XCBP   gpa    GP     cap_cmim     w=40u    l=40u
+XCBP   gpa    GP     cap_cmim     w=46u    l=46u
 XBP    VSS    ga     GP     GP   sg13_lv_pmos w=16u    l=1u    ng=4  ad=2.72p as=2.72p pd=20.68u ps=20.68u
 XBPB0  GP     PBA    VDD    VDD  sg13_lv_pmos w=4u     l=1u          ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XBPB1  GP     PBA    VDD    VDD  sg13_lv_pmos w=4u     l=1u          ad=1.36p as=1.36p pd=8.68u ps=8.68u

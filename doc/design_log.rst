@@ -1082,3 +1082,151 @@ Fix
   The block run reruns once on inputs 0.2% higher, and the parameters are
   read at the inputs it used. All 200 samples then gave figures, five of
   them from the rerun, and the model bench prints conveyor_retries.
+
+49. Mirror output conductance offsets the third conveyor
+========================================================
+
+What failed
+  With the branch B mirror XDB to XMB at 1/4 um, IIN sat 4.9 mV above
+  VREF at zero input at typical and 13 mV at fast_hot, and XMB carried
+  14% more than XDB (scratch operating points of ``cloq_bias`` and
+  ``cloq_absval`` with X and XREF held at 0.29 V, schematic).
+
+Cause
+  XDB sits at 0.17 V and XMB at the idle level of GN, 0.3 to 0.5 V. The
+  kit's weak-inversion output conductance is about 35% per volt even at
+  L = 8 um (scratch DC sweep of a 2/8 um mirror at 25 nA, typical), so
+  the two branch currents balance only with IIN off VREF. The branch
+  devices drained into unequal loads (a diode on one side, VDD or VSS on
+  the other) and added to it.
+
+Fix
+  Each branch drains through a diode like the other's, and XMB is 12%
+  narrower than XDB. The offset at zero input is 0.66 mV at typical,
+  1.40 mV at slow_cold and 6.2 mV at fast_hot (scratch copy of the absval
+  bench with X held at 0.29 V, schematic). At fast_hot the P pair leaks
+  and GP cannot reach its idle level, so the amplifier balances off its
+  symmetry point. That part stays open with the rail servo (entry 52).
+
+50. Conveyor loop through the GP buffer at -12 uA
+=================================================
+
+What failed
+  With GP driven from the amplifier node gpa through an NMOS and a PMOS
+  follower, the conveyor's return ratio crossed unity near 15 MHz at
+  -12 uA with -28 degrees of margin at typical, and a scratch transient
+  of the conveyor held at -12 uA oscillated near 1 MHz with IIN swinging
+  between 0.05 and 0.81 V (scratch loop runs and transient, X held at
+  0.29 V, schematic).
+
+Cause
+  The Miller capacitor from the IIN follower to gpa also closes a loop
+  from IIN through gpa, the buffer and the P output back to IIN. At
+  12 uA the P output's transconductance puts that loop's crossover above
+  the buffer's two poles (ga and GP). With an ideal buffer the same loop
+  still held only 3.5 degrees at 89 MHz, so the 210 um2 P units add phase
+  of their own there. Neither a stronger output follower, a smaller
+  cascode on the P output, nor larger Miller capacitors moved it.
+
+Fix
+  A 46 x 46 um MIM capacitor XCBP from gpa to GP. The buffer bootstraps it
+  at low frequency, so it adds little to gpa's slewing, and where the
+  buffer lags it loads gpa and cuts that path. With the input follower at
+  2 uA, the amplifier bias doubled and the Miller capacitors at 20 x
+  20 um, the worst conveyor point is -12 uA at 47.3 degrees at fast_hot
+  (stability bench, schematic, with the first working cut of the new
+  ``cloq_fanout``). At 40 x 40 um it held 46.9, 50.7 and 41.5 degrees at
+  typical, slow_cold and fast_hot (same bench).
+
+51. SIGN slow at slow_cold
+==========================
+
+What failed
+  The sign bench read five wrong signs at slow_cold. SIGN stayed low after
+  the step from zero to +50 nA until the next step, and crossed VDD/2
+  3.09 us after the step from -12 uA to +50 nA and 3.60 us after the step
+  from +12 uA to -50 nA (sign bench, slow_cold, schematic, with the first
+  working cut of the new ``cloq_fanout``).
+
+Cause
+  At slow_cold the translinear branches idle near 20 nA, and the level
+  shifters leave IIN about 0.1 V below VREF before xs reaches VSS, so the
+  drive on GN and gpa grows only a few times. After +12 uA GN must fall
+  from about 0.79 V to near VBN less one VGS before XFN can pull gpa
+  down, and it falls at about 0.1 V per us. The detector copies then take
+  about 1 us more to move detect across the inverter's trip with 25 to
+  50 nA. After +12 uA the steps to -50 nA, -0.5 uA and -12 uA read wrong
+  as well, because IIN first falls below X (entry 53).
+
+Fix
+  Partial. The detector copies are a full pass-stack copy on xr and half a
+  P device through a 1 um cascode, and the amplifier bias is doubled. A
+  drive on GN that grows once IIN leaves the shifters' range is open: an
+  NMOS from GN to IIN gated at VREF leaks 10 to 30 nA per square at
+  fast_hot with VGS = 0, and a lower gate never turns on at slow_cold.
+
+52. Rail servo for the P pair
+=============================
+
+What failed
+  Without a servo the P pair's source is VDD, and at fast_hot a 52 um2 P
+  unit conducts 2 nA at VSG = 0, so GP cannot reach the class-AB idle
+  level. The absval bench read 6.79%, and 68.9 nA at zero input, at
+  fast_hot (schematic, with the new ``cloq_fanout``). Four servos were
+  tried on a rail vp for the P pair, output and copy (scratch runs of the
+  absval bench with X held at 0.29 V, schematic):
+
+  * A P unit with its gate at VDD into a sink of one sixteenth of a unit
+    at VSG = 0, the leakage of like devices as the reference. At typical
+    and slow_cold the operating point put vp at 0.77 to 0.88 V.
+  * Eight P units into a sink of ten 0.15/10 um NMOS on NBA (0.19 nA at
+    typical, 4.2 nA at fast_hot), a flipped follower holding vp. The
+    operating points are right at every corner (vp 76 mV below VDD at
+    fast_hot, at VDD elsewhere), and with the class-AB idle halved the
+    bench read 1.67% and 9.3 nA at fast_hot and 1.59% and 8.9 nA at ff,
+    1.08 V, 85 C. In the transient the sensing node follows the supply
+    ramp through the replica drains and needs about 15 us to come back at
+    fast_hot, and the halved idle made SIGN slower (one wrong sign at
+    typical).
+  * The same with a 0.15/10 um PMOS clamp on the sensing node: it settles
+    5 us after the ramp, but the clamp's own current moves the balance,
+    2.80% and 19.8 nA at fast_hot.
+  * The replica current mirrored by an NMOS pair: the mirror conducts
+    more at VGS = 0 at fast_hot than the replica's reference, and vp
+    collapsed.
+
+Cause
+  Any NMOS at fast_hot conducts at least 1.5 to 3 nA at VGS = 0 however
+  small it is drawn (scratch operating points, 0.15/1 to 1/4 um), which
+  sets a floor on every sink, while the P units' own leakage, the only
+  tracking reference, falls below junction leakage at 27 C and below.
+
+Fix
+  Open. The landed cut has no servo. A servo on this pattern needs a
+  sensing node held at VSS until the supply ramp ends, and an idle that is
+  halved without slowing SIGN.
+
+53. IIN held below VSS after a full-scale reversal
+==================================================
+
+What failed
+  On a step from +12 to -12 uA at slow_cold, IIN fell to -11 mV within
+  1 us and stayed between 0 and -11 mV for about 3 us, while 11.7 uA
+  flowed out of X back into IIN, and it came back within 50 mV of VREF
+  only 8.1 us after the edge. GP fell at 5.0 V per us at first and then at
+  about 50 mV per us. On the steps up to +12 uA, from zero and from
+  -12 uA, GN rose at 18.6 and 22.4 V per us and IIN came back within 0.70
+  and 1.14 us, but it peaked at 1.00 and 1.19 V, the latter above VDD
+  (scratch transient of ``cloq_bias`` and ``cloq_absval``, X held at
+  0.29 V, slow_cold, schematic, capacitor across the GP buffer at
+  40 um).
+
+Cause
+  The class-AB pair holds GN at VBN less one VGS of XFN, about 0.47 V,
+  whatever the input, so once IIN falls below X the pass stack conducts
+  backwards and feeds IIN from X. The amplifier cannot see an error that
+  large because the IIN level shifter is cut off, and the P side is moved
+  only by the branch current.
+
+Fix
+  Open, with entry 51.
