@@ -58,11 +58,19 @@ XFP    GN     VBP    gpa    VDD  sg13_lv_pmos w=1u     l=1u          ad=0.34p as
 
 * level of X
 * XREF takes gates only, so xr copies it through a PMOS and an NMOS
-* follower. The N replica and the sign copy return their current there.
+* follower. The N replica returns its current there.
 XXU    VSS    XREF   xu     xu   sg13_lv_pmos w=8u     l=1u    ng=2  ad=1.36p as=1.36p pd=10.68u ps=10.68u
 XXUB   xu     PBA    VDD    VDD  sg13_lv_pmos w=1u     l=2u          ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XXD    VDD    xu     xr     VSS  sg13_lv_nmos w=1u     l=2u          ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XXDB   xr     NBA    VSS    VSS  sg13_lv_nmos w=1u     l=1u          ad=0.34p as=0.34p pd=2.68u ps=2.68u
+
+* level of X itself for the sign copy
+* The fan-out holds X near XREF only once current flows, so the detector
+* takes its source level from X, through followers like those of xr.
+XSU    VSS    X      su     su   sg13_lv_pmos w=8u     l=1u    ng=2  ad=1.36p as=1.36p pd=10.68u ps=10.68u
+XSUB   su     PBA    VDD    VDD  sg13_lv_pmos w=1u     l=2u          ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XSD    VDD    su     xs0    VSS  sg13_lv_nmos w=1u     l=2u          ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XSDB   xs0    NBA    VSS    VSS  sg13_lv_nmos w=1u     l=1u          ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * N replica, a pass stack on xr
 XIRN   VBN    PBA    VDD    VDD  sg13_lv_pmos w=0.2u   l=10u         ad=0.068p as=0.068p pd=1.08u ps=1.08u
@@ -142,10 +150,10 @@ XPC1   X      PCAS   p1     VDD  sg13_lv_pmos w=32u    l=0.5u  ng=4  ad=6.8p as=
 * Sign detector
 *==============================================================================
 
-* copy of the pass stack on xr against half a P device, the latter through
+* copy of the pass stack on xs0 against half a P device, the latter through
 * a small cascode so that detect carries little junction
 XNS1   detect GN     nsm    VSS  sg13_lv_nmos w=40u    l=0.13u ng=4  ad=6.8p as=6.8p pd=43.4u ps=43.4u
-XNS0   nsm    GN     xr     VSS  sg13_lv_nmos w=40u    l=0.13u ng=4  ad=6.8p as=6.8p pd=43.4u ps=43.4u
+XNS0   nsm    GN     xs0    VSS  sg13_lv_nmos w=40u    l=0.13u ng=4  ad=6.8p as=6.8p pd=43.4u ps=43.4u
 XPS0   psd    GP     VDD    VDD  sg13_lv_pmos w=26u    l=2u    ng=2  ad=4.42p as=4.42p pd=28.68u ps=28.68u
 XPS1   psd    GP     VDD    VDD  sg13_lv_pmos w=26u    l=2u    ng=2  ad=4.42p as=4.42p pd=28.68u ps=28.68u
 XPSC   detect PCAS   psd    VDD  sg13_lv_pmos w=1u     l=0.5u        ad=0.34p as=0.34p pd=2.68u ps=2.68u

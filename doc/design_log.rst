@@ -1142,11 +1142,12 @@ Fix
 ==========================
 
 What failed
-  The sign bench read five wrong signs at slow_cold. SIGN stayed low after
-  the step from zero to +50 nA until the next step, and crossed VDD/2
-  3.09 us after the step from -12 uA to +50 nA and 3.60 us after the step
-  from +12 uA to -50 nA (sign bench, slow_cold, schematic, with the first
-  working cut of the new ``cloq_fanout``).
+  The sign bench read six wrong signs at slow_cold. SIGN crossed VDD/2
+  3.30 and 2.87 us after the steps from zero to +50 and -50 nA, 3.07 us
+  after the step from -12 uA to +50 nA and 3.91 us after the step from
+  +12 uA to -50 nA, against the 2 us at which the bench reads it (sign
+  bench, slow_cold, schematic, with the first working cut of the new
+  ``cloq_fanout``).
 
 Cause
   At slow_cold the translinear branches idle near 20 nA, and the level
@@ -1230,3 +1231,28 @@ Cause
 
 Fix
   Open, with entry 51.
+
+54. Sign copy on the level of XREF
+==================================
+
+What failed
+  With the detector's pass-stack copy returning to xr, the follower copy
+  of XREF, SIGN stayed low after the step from zero to +50 nA at fast_hot
+  and slow_cold (sign bench, schematic, with the first working cut of the
+  new ``cloq_fanout``).
+
+Cause
+  At zero input the fan-out cut holds X at 0.238 V while XREF is 0.313 V
+  at fast_hot, and at 0.212 and 0.231 V at slow_cold. The followers that
+  make xr add up to 24 mV more, so the copy saw its source 43 to 59 mV
+  above the pass stack's and carried a fraction of its share (scratch
+  transient of the sign bench's blocks with X, XREF and xr saved).
+
+Fix
+  The copy returns to xs0, a copy of X itself through the same pair of
+  followers, which loads X with one gate. The sign bench then reads no
+  wrong sign at fast_hot, and at slow_cold six instead of five: SIGN now
+  rises after the step to +50 nA there, 3.30 us late, so the step to
+  -50 nA that follows must bring it down again (entry 51). The N replica of the class-AB pair stays
+  on xr, so its idle is set against a level up to 75 mV above X at zero
+  input at fast_hot.
