@@ -2,12 +2,13 @@
 # system.tcl   whole macro: trim search, then a ramp of both signs
 #------------------------------------------------------------------------------
 set here [file dirname [info script]]
-foreach library {measure spice fixture} {
+foreach library {measure spice fixture ramp} {
   source [file join $here lib $library.tcl]
 }
 
 set ramp_slope_per_us 0.03
-set ramp_segments     100
+set ramp_segments     25
+set ramp_max_step     500e-9
 
 # When ngspice rejects a time step after the logic has moved on, the Icarus
 # shim reports a time reversal and keeps its state. The run is kept, and the
@@ -87,7 +88,8 @@ proc search_run {} {
   set lines [logic_bench $vdd $source [pulses $vdd {8e-6 77e-6}] 0 0 0]
   # The logic reads SIGN and CODE[2] through its synchronisers 128 cycles
   # after each DAC step, so an analog step may span several clock periods.
-  lappend lines ".control" "tran 50n [format %.6g [expr {$search_end + 0.5e-6}]] 0 200n"
+  lappend lines ".control" "tran 50n [format %.6g [expr {$search_end + 0.5e-6}]] 0 200n" \
+    "let points = length(time)" "echo \"search_points = \$&points\""
   foreach {label time} [list first 73.5e-6 end $search_end] {
     foreach node {done half trim4 trim3 trim2 trim1 trim0} {
       lappend lines "meas tran ${node}_$label find v($node) at=[format %.6g $time]"
@@ -98,6 +100,8 @@ proc search_run {} {
 
   set log [spice::run search [spice::header 27 1.2] [join $lines \n] $::cosim_rollback]
   set values [measure::read_values $log]
+  measure::require $values search_points
+  puts "search_time_points = [dict get $values search_points]"
   foreach label {first end} {
     set names {}
     foreach node {done half trim4 trim3 trim2 trim1 trim0} {
@@ -124,58 +128,33 @@ proc search_run {} {
   return [list $code [lindex $state(end) 1] $first_code]
 }
 
-# ramp of constant relative slope, positive then negative
-# Each sign is 100 straight segments of about 1.9 us, within 0.05% of the
-# exponential, because every PWL corner costs the transient a few time
-# points.
-proc ramp_points {start} {
-  global ramp_slope_per_us ramp_start_ua ramp_stop_ua ramp_segments
-  set duration [expr {log($ramp_stop_ua / $ramp_start_ua) / $ramp_slope_per_us * 1e-6}]
-  set points {0 0}
-  foreach sign {1 -1} offset [list 0 [expr {$duration + 10e-6}]] {
-    set begin [expr {$start + $offset}]
-    for {set k 0} {$k <= $ramp_segments} {incr k} {
-      set time [expr {$begin + $duration * $k / double($ramp_segments)}]
-      set current [expr {$sign * $ramp_start_ua * exp($ramp_slope_per_us * ($time - $begin) * 1e6) * 1e-6}]
-      lappend points $time $current
-    }
-    set end [expr {$begin + $duration}]
-    lappend points [expr {$end + 20e-9}] 0
-  }
-  return [list $points $duration]
-}
-
-proc ramp_current_ua {time start duration} {
-  global ramp_slope_per_us ramp_start_ua
-  foreach sign {1 -1} offset [list 0 [expr {$duration + 10e-6}]] {
-    set begin [expr {$start + $offset}]
-    if {$time >= $begin && $time <= $begin + $duration} {
-      return [expr {$sign * $ramp_start_ua * exp($ramp_slope_per_us * ($time - $begin) * 1e6)}]
-    }
-  }
-  error "time $time is off the ramp"
-}
-
 # run B: at the corner, code applied through LOAD, then the ramp
 proc ramp_run {code half} {
+  global ramp_max_step ramp_slope_per_us ramp_start_ua ramp_stop_ua ramp_segments
   set vdd [spice::corner_vdd]
   set start 12e-6
-  lassign [ramp_points $start] points duration
+  # Each sign is 25 straight segments of about 7.7 us between points on the
+  # exponential, because every PWL corner costs the transient a few time
+  # points.
+  lassign [ramp::points $start $ramp_slope_per_us $ramp_start_ua $ramp_stop_ua $ramp_segments] points duration
   # The run ends with the negative ramp. The return to zero after it is
   # never read and would cost about a tenth of the run.
-  set stop [expr {$start + 2 * $duration + 10e-6}]
+  set stop [expr {$start + 2 * $duration + $ramp::gap}]
 
+  # Away from the flips the ramp is quiet, and a time step of up to 500 ns
+  # there changes no sample, which reads the last point before its time.
   set lines [logic_bench $vdd [fixture::pwl $points] 0 [pulses $vdd {5e-6}] $code $half]
-  lappend lines ".control" "tran 100n [format %.6g $stop] 0 200n" \
+  lappend lines ".control" "tran 100n [format %.6g $stop] 0 [format %.6g $ramp_max_step]" \
     "wrdata ramp v(sign) v(code2) v(code1) v(code0) v(done) v(half) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)" ".endc"
   spice::run ramp [spice::header] [join $lines \n] $::cosim_rollback
 
   # samples every 0.5 us along each ramp
   set rows [measure::read_table [file join [spice::env SIGNOFF_DIR] ramp]]
+  puts "ramp_time_points = [llength $rows]"
   set samples {}
   set row_index 0
   set row_count [llength $rows]
-  foreach offset [list 0 [expr {$duration + 10e-6}]] {
+  foreach offset [list 0 [expr {$duration + $ramp::gap}]] {
     for {set time [expr {$start + $offset + 0.5e-6}]} {$time <= $start + $offset + $duration} {set time [expr {$time + 0.5e-6}]} {
       while {$row_index < $row_count - 1 && [lindex $rows [expr {$row_index + 1}] 0] <= $time} {
         incr row_index
@@ -199,7 +178,7 @@ proc ramp_run {code half} {
           incr value $weight
         }
       }
-      lappend samples [list [ramp_current_ua $time $start $duration] $sign $value]
+      lappend samples [list [ramp::current_ua $time $points $start $duration] $sign $value]
     }
   }
   return [measure::ramp_errors $samples $::guard]
