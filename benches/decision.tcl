@@ -75,6 +75,7 @@ set lines [list \
 ]
 spice::run steps [spice::header] [join $lines \n]
 set rows [measure::read_table [file join [spice::env SIGNOFF_DIR] steps]]
+puts "time_points = [llength $rows]"
 set width [expr {2 * [llength $columns]}]
 foreach row $rows {
   if {[llength $row] != $width} {

@@ -98,6 +98,22 @@ test windows-count {a table short of one row fails} -body {
   trips::window_trips [lrange [synthetic_rows $currents] 1 end] $currents $ranges
 } -returnCodes error -match glob -result {*held rows for*}
 
+# path
+test path-places {every current sits at its place on the path} -body {
+  set currents {1e-6 2e-6 4e-6 -1e-6 -2e-6}
+  lassign [trips::path $currents] order places
+  set misses 0
+  foreach current $currents place $places {
+    if {[lindex $order $place] != $current} {incr misses}
+  }
+  list $misses [lindex $order 0] [lindex $order end]
+} -result {0 4e-6 -2e-6}
+test path-bridge {the bridge joins the two smallest magnitudes} -body {
+  lassign [trips::path {1e-6 2e-6 -1e-6 -2e-6}] order places
+  set bridge [lrange $order 2 end-2]
+  list [expr {max(abs([lindex $bridge 0]), abs([lindex $bridge end])) < 1e-6}] [expr {0.0 in $bridge}] [lrange $places 0 1]
+} -result {1 1 {1 0}}
+
 # deck
 test deck-holders {each summing node copies its own first inverter} -body {
   set text [trips::held_deck 1.2 18 0 {1e-6 2e-6} 1]

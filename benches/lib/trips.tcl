@@ -17,7 +17,7 @@ namespace eval trips {
 # input, which sits exactly where that output crosses its input, at every
 # point of the sweep. The sweep sets the source current by table of a
 # control voltage, over the windows of benches/lib/sweep.tcl on the path of
-# sweep::held_path.
+# trips::path.
 
 # The first inverter's output node; the drawn core arrives flat, with the
 # instance path joined by "_".
@@ -100,6 +100,23 @@ proc trips::value_at {xs ys x} {
   return [lindex $ys end]
 }
 
+# Path of the held sweep: the first sign falling in magnitude, then the
+# bridge of sweep::held_path between the two smallest magnitudes, then the
+# second sign rising. A bridge down from the top of the first sign, in
+# steps of 1.7, sent the DC solution back to gmin stepping three times at
+# slow_cold. Returns the currents in path order and, for each current
+# given, its place on the path.
+proc trips::path {currents} {
+  set split [sweep::sign_split $currents]
+  set ordered [concat [lreverse [lrange $currents 0 [expr {$split - 1}]]] [lrange $currents $split end]]
+  lassign [sweep::held_path $ordered] order places
+  set mapped {}
+  for {set i 0} {$i < [llength $currents]} {incr i} {
+    lappend mapped [lindex $places [expr {$i < $split ? $split - 1 - $i : $i}]]
+  }
+  return [list $order $mapped]
+}
+
 # Trips from the held sweep's rows, one per current of window_currents, as
 # wrdata writes them: sweep index and i(VHOLDk), then sweep index and
 # v(SUMk), for k = 1 to 7. Window n reads comparator n mod 7 + 1. Sets
@@ -149,10 +166,10 @@ proc trips::measure {vdd code half} {
   # A sweep with one point out of reach runs once more on points 0.2% higher,
   # which moves every trip window by far less than its step.
   set deck [list apply {{vdd code half extracted currents} {
-    trips::held_deck $vdd $code $half [lindex [sweep::held_path $currents] 0] $extracted
+    trips::held_deck $vdd $code $half [lindex [trips::path $currents] 0] $extracted
   }} $vdd $code $half $extracted]
   lassign [spice::run_shifted held [spice::header] $deck $currents] currents retries
-  lassign [sweep::held_path $currents] order places
+  lassign [trips::path $currents] order places
   set points [llength $order]
 
   set swept [measure::read_table [file join [spice::env SIGNOFF_DIR] held]]
