@@ -1082,3 +1082,92 @@ Fix
   The block run reruns once on inputs 0.2% higher, and the parameters are
   read at the inputs it used. All 200 samples then gave figures, five of
   them from the rerun, and the model bench prints conveyor_retries.
+
+49. Held-node trips fell back to gmin stepping at slow_cold
+===========================================================
+
+What failed
+  The first cut of the held-node thresholds sweep took 101 s at slow_cold
+  against 17 s at typical, with three cold operating points in one sweep,
+  one of which failed gmin and source stepping and was found only by the
+  transient start (thresholds bench, slow_cold, nominal).
+
+Cause
+  The sweep crossed zero on sweep::held_path from the top of the positive
+  windows, 10.8 uA, in steps of 1.7, and the conveyor at ss and -20 C does
+  not follow steps of several microamperes from the point before.
+
+Fix
+  The positive windows are swept downward, so the bridge through zero
+  starts from 0.4 uA (trips::path). The sweep then needs one cold start,
+  takes 27 s at slow_cold and gives the same trips to the last printed
+  digit.
+
+50. Shorter idle before the decision steps changed their times
+==============================================================
+
+What failed
+  With the idle before each decision step cut from 10 us to 3, 4 or 6 us
+  by the size of the step before it, the steps decided up to 81 ns sooner
+  at typical (+1.1 uA in 1.064 against 1.145 us, -0.55 uA in 1.659
+  against 1.710 us), and the ladder gate no longer settled to 1 mV within
+  the hold (decision bench, typical, landed circuit).
+
+Cause
+  The landed conveyor returns to its zero-input state slowly. At
+  slow_cold, 10 us after the return from +0.55 uA, IIN is still 5 mV below
+  VREF and X 4 mV above its level before the first step (scratch decision
+  transient, slow_cold). A step that starts before the return is complete
+  finds the class-AB stage partly biased and decides sooner, which flatters
+  the row.
+
+Fix
+  Every step keeps its 10 us of idle. The bench takes the idle from a
+  table by the size of the step before, so that a conveyor that recovers
+  sooner can take less, once a longer idle leaves the steps' times
+  unchanged.
+
+51. Wrong codes after reversals at slow_cold
+============================================
+
+What failed
+  Two microseconds after each reversal from +3.3 or +9.9 uA to -3.3 or
+  -9.9 uA, CODE read 1 or 2 instead of 4 or 7, so reversal_code_errors is
+  4 at slow_cold. SIGN was right after every reversal, every level had
+  settled by the end of its 6 us, and typical and fast_hot read every code
+  right (decision bench at each corner, landed circuit). The codes are
+  listed in records/decision_time.rst.
+
+Cause
+  The fault of design review DR28: after a reversal to a negative input
+  the landed conveyor moves GP with the branch bias alone, at tens of mV
+  per microsecond at -20 C.
+
+Fix
+  Open. The fix belongs with the conveyor's revision (architecture 4.2),
+  and the bench and its row stand as they are.
+
+52. CI over its CPU budget of 100 minutes
+=========================================
+
+What failed
+  Architecture 4.5 holds CI within 100 CPU minutes once the conveyor's
+  revision lands. The last clean-clone run took 180, and with the changes
+  below the projection is about 148 (records/ci_time.rst, attempts 4 to
+  6).
+
+Cause
+  The thresholds bench's free sweep fell back to gmin stepping wherever a
+  comparator flipped across a wide step, and the decision and system
+  transients spend about 110 time points on every comparator flip. The
+  reversals of design review DR28 add about a third to the decision
+  bench.
+
+Fix
+  Partial. The thresholds bench holds every summing node at its own
+  comparator's switching level and reads each trip where the holder's
+  current passes zero, which takes 30 s a run against 74 s at typical
+  with every held trip between the free sweep's points around it. The
+  decision bench's idle stays at 10 us (entry 50), and run B of the system
+  bench takes a fifth fewer time points with no gain in CPU time. The
+  budget stays open.
