@@ -49,7 +49,7 @@ set points [concat [lrange $points 0 end-4] [lrange $chain 4 end]]
 
 # saved vectors
 # Only the columns read below are kept, which saves memory and time on a
-# run of some thirty thousand points.
+# run of some 25,000 points.
 set columns {}
 foreach k {1 2 3 4 5 6 7} {
   lappend columns v(xdut.above_n$k)

@@ -11,9 +11,8 @@ namespace eval trips {
 }
 
 # Every summing node is held by a voltage source at its own comparator's
-# switching level, so no comparator flips, the sweep needs no gmin stepping
-# past its first point, and the trip is where the current into the holder
-# passes zero. Each holder copies the first inverter's output back onto its
+# switching level, so that no comparator flips, and the trip is where the
+# current into the holder passes zero. Each holder copies the first inverter's output back onto its
 # input, which sits exactly where that output crosses its input, at every
 # point of the sweep. The sweep sets the source current by table of a
 # control voltage, over the windows of benches/lib/sweep.tcl on the path of
