@@ -1153,14 +1153,14 @@ Fix
 What failed
   Architecture 4.5 holds CI within 100 CPU minutes once the conveyor's
   revision lands. The last clean-clone run took 180, and with the changes
-  below the projection is about 148 (records/ci_time.rst, attempts 4 to
+  below the projection is about 145 (records/ci_time.rst, attempts 4 to
   6).
 
 Cause
   The thresholds bench's free sweep fell back to gmin stepping wherever a
   comparator flipped across a wide step, and the decision and system
   transients spend about 110 time points on every comparator flip. The
-  reversals of design review DR28 add about a third to the decision
+  reversals of design review DR28 add about a quarter to the decision
   bench.
 
 Fix
