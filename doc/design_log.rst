@@ -1256,3 +1256,40 @@ Fix
   -50 nA that follows must bring it down again (entry 51). The N replica of the class-AB pair stays
   on xr, so its idle is set against a level up to 75 mV above X at zero
   input at fast_hot.
+
+55. Rail servo against the fan-out at fast_hot
+==============================================
+
+What failed
+  The rail servo of entry 52 was retried with a clamp of two stacked
+  0.15/10 um PMOS diodes from the sensing node rd to VSS and a sink of
+  twenty 0.15/10 um NMOS on NBA. With X held at 0.29 V it read 1.59% and
+  14.8 nA at zero input at fast_hot, and 1.50% and 13.5 nA at ff, 1.08 V,
+  85 C, with vp 115 and 102 mV below VDD. The zero-input current was
+  already 15.3 nA from 9 to 10 us after the start (scratch copy of the
+  absval bench, schematic). In the absval bench with the fan-out cut
+  0aeab2b it read 1.92% and 79.5 nA at zero input at fast_hot, against
+  6.79% and 68.8 nA without the servo (absval bench deck at fast_hot with
+  the cell substituted, schematic). At typical and slow_cold rd was still
+  coupled up from the supply ramp 19 us after the start, so vp sat 12 and
+  67 mV below VDD and the zero-input current at typical rose from 6.0 to
+  9.8 nA (scratch copy of the absval bench, X held at 0.29 V).
+
+Cause
+  With the fan-out in place and the N replica on xr, the current into X
+  at zero input stays near 80 nA and GP at 1.14 V in every variant.
+  Halving or quartering the class-AB idle, lowering either replica
+  current or gating the servo's units at a copy of the GP buffer's top
+  level moved the current by less than 3 nA, while GN and X moved
+  together by about 30 mV. Returned to xs0, the copy of X, the N replica
+  let X drift from 0.18 to 0.12 V between 10 and 19 us. Driven by a
+  current source instead of the conveyor, the fan-out held X at 2, 10 and
+  56 mV with 5, 20 and 80 nA, far below XREF at 0.313 V (scratch copy of
+  the absval bench deck at fast_hot). What sets the 80 nA was not found.
+  At typical and slow_cold the sink carries 0.2 nA or less, which cannot
+  discharge rd within a run once the ramp has lifted it.
+
+Fix
+  Open. The servo is not landed. It must wait for an X level that the
+  fan-out holds at small currents, and rd needs a discharge that is active
+  only during start-up.
