@@ -13,8 +13,7 @@
 * bottom devices, 12 series pieces each
 * Each device is 49 um / 12 um (588 um2, W/L 4), drawn as twelve 1 um long
 * pieces in series. The short pieces carry less current at zero VGS than one
-* long device (2.7 against 18 nA at typical, 74 against 250 nA at fast_hot),
-* so the loop still regulates a few nA at X at typical and slow_cold.
+* long device (2.7 against 18 nA at typical, 74 against 250 nA at fast_hot).
 XM0A   foot0   line   m0a     VSS   sg13_lv_nmos  w=49u l=1u ng=2        ad=16.7p as=16.7p pd=99.4u ps=99.4u
 XM0B   m0a     line   m0b     VSS   sg13_lv_nmos  w=49u l=1u ng=2        ad=16.7p as=16.7p pd=99.4u ps=99.4u
 XM0C   m0b     line   m0c     VSS   sg13_lv_nmos  w=49u l=1u ng=2        ad=16.7p as=16.7p pd=99.4u ps=99.4u
@@ -26,7 +25,7 @@ XM0H   m0g     line   m0h     VSS   sg13_lv_nmos  w=49u l=1u ng=2        ad=16.7
 XM0I   m0h     line   m0i     VSS   sg13_lv_nmos  w=49u l=1u ng=2        ad=16.7p as=16.7p pd=99.4u ps=99.4u
 XM0J   m0i     line   m0j     VSS   sg13_lv_nmos  w=49u l=1u ng=2        ad=16.7p as=16.7p pd=99.4u ps=99.4u
 XM0K   m0j     line   m0k     VSS   sg13_lv_nmos  w=49u l=1u ng=2        ad=16.7p as=16.7p pd=99.4u ps=99.4u
-XM0L   m0k     line   VSS     VSS   sg13_lv_nmos  w=49u l=1u ng=2        ad=16.7p as=16.7p pd=99.4u ps=99.4u
+XM0L   m0k     line   msrc    VSS   sg13_lv_nmos  w=49u l=1u ng=2        ad=16.7p as=16.7p pd=99.4u ps=99.4u
 XM1A   foot1   line   m1a     VSS   sg13_lv_nmos  w=49u l=1u ng=2        ad=16.7p as=16.7p pd=99.4u ps=99.4u
 XM1B   m1a     line   m1b     VSS   sg13_lv_nmos  w=49u l=1u ng=2        ad=16.7p as=16.7p pd=99.4u ps=99.4u
 XM1C   m1b     line   m1c     VSS   sg13_lv_nmos  w=49u l=1u ng=2        ad=16.7p as=16.7p pd=99.4u ps=99.4u
@@ -38,7 +37,7 @@ XM1H   m1g     line   m1h     VSS   sg13_lv_nmos  w=49u l=1u ng=2        ad=16.7
 XM1I   m1h     line   m1i     VSS   sg13_lv_nmos  w=49u l=1u ng=2        ad=16.7p as=16.7p pd=99.4u ps=99.4u
 XM1J   m1i     line   m1j     VSS   sg13_lv_nmos  w=49u l=1u ng=2        ad=16.7p as=16.7p pd=99.4u ps=99.4u
 XM1K   m1j     line   m1k     VSS   sg13_lv_nmos  w=49u l=1u ng=2        ad=16.7p as=16.7p pd=99.4u ps=99.4u
-XM1L   m1k     line   VSS     VSS   sg13_lv_nmos  w=49u l=1u ng=2        ad=16.7p as=16.7p pd=99.4u ps=99.4u
+XM1L   m1k     line   msrc    VSS   sg13_lv_nmos  w=49u l=1u ng=2        ad=16.7p as=16.7p pd=99.4u ps=99.4u
 XM2A   foot2   line   m2a     VSS   sg13_lv_nmos  w=49u l=1u ng=2        ad=16.7p as=16.7p pd=99.4u ps=99.4u
 XM2B   m2a     line   m2b     VSS   sg13_lv_nmos  w=49u l=1u ng=2        ad=16.7p as=16.7p pd=99.4u ps=99.4u
 XM2C   m2b     line   m2c     VSS   sg13_lv_nmos  w=49u l=1u ng=2        ad=16.7p as=16.7p pd=99.4u ps=99.4u
@@ -50,7 +49,7 @@ XM2H   m2g     line   m2h     VSS   sg13_lv_nmos  w=49u l=1u ng=2        ad=16.7
 XM2I   m2h     line   m2i     VSS   sg13_lv_nmos  w=49u l=1u ng=2        ad=16.7p as=16.7p pd=99.4u ps=99.4u
 XM2J   m2i     line   m2j     VSS   sg13_lv_nmos  w=49u l=1u ng=2        ad=16.7p as=16.7p pd=99.4u ps=99.4u
 XM2K   m2j     line   m2k     VSS   sg13_lv_nmos  w=49u l=1u ng=2        ad=16.7p as=16.7p pd=99.4u ps=99.4u
-XM2L   m2k     line   VSS     VSS   sg13_lv_nmos  w=49u l=1u ng=2        ad=16.7p as=16.7p pd=99.4u ps=99.4u
+XM2L   m2k     line   msrc    VSS   sg13_lv_nmos  w=49u l=1u ng=2        ad=16.7p as=16.7p pd=99.4u ps=99.4u
 XM3A   foot3   line   m3a     VSS   sg13_lv_nmos  w=49u l=1u ng=2        ad=16.7p as=16.7p pd=99.4u ps=99.4u
 XM3B   m3a     line   m3b     VSS   sg13_lv_nmos  w=49u l=1u ng=2        ad=16.7p as=16.7p pd=99.4u ps=99.4u
 XM3C   m3b     line   m3c     VSS   sg13_lv_nmos  w=49u l=1u ng=2        ad=16.7p as=16.7p pd=99.4u ps=99.4u
@@ -62,7 +61,7 @@ XM3H   m3g     line   m3h     VSS   sg13_lv_nmos  w=49u l=1u ng=2        ad=16.7
 XM3I   m3h     line   m3i     VSS   sg13_lv_nmos  w=49u l=1u ng=2        ad=16.7p as=16.7p pd=99.4u ps=99.4u
 XM3J   m3i     line   m3j     VSS   sg13_lv_nmos  w=49u l=1u ng=2        ad=16.7p as=16.7p pd=99.4u ps=99.4u
 XM3K   m3j     line   m3k     VSS   sg13_lv_nmos  w=49u l=1u ng=2        ad=16.7p as=16.7p pd=99.4u ps=99.4u
-XM3L   m3k     line   VSS     VSS   sg13_lv_nmos  w=49u l=1u ng=2        ad=16.7p as=16.7p pd=99.4u ps=99.4u
+XM3L   m3k     line   msrc    VSS   sg13_lv_nmos  w=49u l=1u ng=2        ad=16.7p as=16.7p pd=99.4u ps=99.4u
 XM4A   foot4   line   m4a     VSS   sg13_lv_nmos  w=49u l=1u ng=2        ad=16.7p as=16.7p pd=99.4u ps=99.4u
 XM4B   m4a     line   m4b     VSS   sg13_lv_nmos  w=49u l=1u ng=2        ad=16.7p as=16.7p pd=99.4u ps=99.4u
 XM4C   m4b     line   m4c     VSS   sg13_lv_nmos  w=49u l=1u ng=2        ad=16.7p as=16.7p pd=99.4u ps=99.4u
@@ -74,7 +73,7 @@ XM4H   m4g     line   m4h     VSS   sg13_lv_nmos  w=49u l=1u ng=2        ad=16.7
 XM4I   m4h     line   m4i     VSS   sg13_lv_nmos  w=49u l=1u ng=2        ad=16.7p as=16.7p pd=99.4u ps=99.4u
 XM4J   m4i     line   m4j     VSS   sg13_lv_nmos  w=49u l=1u ng=2        ad=16.7p as=16.7p pd=99.4u ps=99.4u
 XM4K   m4j     line   m4k     VSS   sg13_lv_nmos  w=49u l=1u ng=2        ad=16.7p as=16.7p pd=99.4u ps=99.4u
-XM4L   m4k     line   VSS     VSS   sg13_lv_nmos  w=49u l=1u ng=2        ad=16.7p as=16.7p pd=99.4u ps=99.4u
+XM4L   m4k     line   msrc    VSS   sg13_lv_nmos  w=49u l=1u ng=2        ad=16.7p as=16.7p pd=99.4u ps=99.4u
 XM5A   foot5   line   m5a     VSS   sg13_lv_nmos  w=49u l=1u ng=2        ad=16.7p as=16.7p pd=99.4u ps=99.4u
 XM5B   m5a     line   m5b     VSS   sg13_lv_nmos  w=49u l=1u ng=2        ad=16.7p as=16.7p pd=99.4u ps=99.4u
 XM5C   m5b     line   m5c     VSS   sg13_lv_nmos  w=49u l=1u ng=2        ad=16.7p as=16.7p pd=99.4u ps=99.4u
@@ -86,7 +85,7 @@ XM5H   m5g     line   m5h     VSS   sg13_lv_nmos  w=49u l=1u ng=2        ad=16.7
 XM5I   m5h     line   m5i     VSS   sg13_lv_nmos  w=49u l=1u ng=2        ad=16.7p as=16.7p pd=99.4u ps=99.4u
 XM5J   m5i     line   m5j     VSS   sg13_lv_nmos  w=49u l=1u ng=2        ad=16.7p as=16.7p pd=99.4u ps=99.4u
 XM5K   m5j     line   m5k     VSS   sg13_lv_nmos  w=49u l=1u ng=2        ad=16.7p as=16.7p pd=99.4u ps=99.4u
-XM5L   m5k     line   VSS     VSS   sg13_lv_nmos  w=49u l=1u ng=2        ad=16.7p as=16.7p pd=99.4u ps=99.4u
+XM5L   m5k     line   msrc    VSS   sg13_lv_nmos  w=49u l=1u ng=2        ad=16.7p as=16.7p pd=99.4u ps=99.4u
 XM6A   foot6   line   m6a     VSS   sg13_lv_nmos  w=49u l=1u ng=2        ad=16.7p as=16.7p pd=99.4u ps=99.4u
 XM6B   m6a     line   m6b     VSS   sg13_lv_nmos  w=49u l=1u ng=2        ad=16.7p as=16.7p pd=99.4u ps=99.4u
 XM6C   m6b     line   m6c     VSS   sg13_lv_nmos  w=49u l=1u ng=2        ad=16.7p as=16.7p pd=99.4u ps=99.4u
@@ -98,7 +97,7 @@ XM6H   m6g     line   m6h     VSS   sg13_lv_nmos  w=49u l=1u ng=2        ad=16.7
 XM6I   m6h     line   m6i     VSS   sg13_lv_nmos  w=49u l=1u ng=2        ad=16.7p as=16.7p pd=99.4u ps=99.4u
 XM6J   m6i     line   m6j     VSS   sg13_lv_nmos  w=49u l=1u ng=2        ad=16.7p as=16.7p pd=99.4u ps=99.4u
 XM6K   m6j     line   m6k     VSS   sg13_lv_nmos  w=49u l=1u ng=2        ad=16.7p as=16.7p pd=99.4u ps=99.4u
-XM6L   m6k     line   VSS     VSS   sg13_lv_nmos  w=49u l=1u ng=2        ad=16.7p as=16.7p pd=99.4u ps=99.4u
+XM6L   m6k     line   msrc    VSS   sg13_lv_nmos  w=49u l=1u ng=2        ad=16.7p as=16.7p pd=99.4u ps=99.4u
 XM7A   foot7   line   m7a     VSS   sg13_lv_nmos  w=49u l=1u ng=2        ad=16.7p as=16.7p pd=99.4u ps=99.4u
 XM7B   m7a     line   m7b     VSS   sg13_lv_nmos  w=49u l=1u ng=2        ad=16.7p as=16.7p pd=99.4u ps=99.4u
 XM7C   m7b     line   m7c     VSS   sg13_lv_nmos  w=49u l=1u ng=2        ad=16.7p as=16.7p pd=99.4u ps=99.4u
@@ -110,7 +109,21 @@ XM7H   m7g     line   m7h     VSS   sg13_lv_nmos  w=49u l=1u ng=2        ad=16.7
 XM7I   m7h     line   m7i     VSS   sg13_lv_nmos  w=49u l=1u ng=2        ad=16.7p as=16.7p pd=99.4u ps=99.4u
 XM7J   m7i     line   m7j     VSS   sg13_lv_nmos  w=49u l=1u ng=2        ad=16.7p as=16.7p pd=99.4u ps=99.4u
 XM7K   m7j     line   m7k     VSS   sg13_lv_nmos  w=49u l=1u ng=2        ad=16.7p as=16.7p pd=99.4u ps=99.4u
-XM7L   m7k     line   VSS     VSS   sg13_lv_nmos  w=49u l=1u ng=2        ad=16.7p as=16.7p pd=99.4u ps=99.4u
+XM7L   m7k     line   msrc    VSS   sg13_lv_nmos  w=49u l=1u ng=2        ad=16.7p as=16.7p pd=99.4u ps=99.4u
+
+* source lift
+* At 85 C the mirror still conducts 74 nA per device with its gate at VSS,
+* more than the conveyor gives at zero input. The common source node is
+* therefore lifted by a current of about twice the leakage of its own
+* switch XS, so the gate line can hold the mirror below its leakage. XS
+* shares the gate line and is fully on above a few uA, where the lift falls
+* to about 10 mV. XRL keeps the node's impedance low enough at idle that
+* its pole stays above the loop crossover.
+XS     msrc    line   VSS     VSS   sg13_lv_nmos  w=300u l=1u ng=30      ad=54p as=54p pd=430u ps=430u
+XSR    leak    VSS    VSS     VSS   sg13_lv_nmos  w=5u l=1u              ad=1.7p as=1.7p pd=10.7u ps=10.7u   $ 1/60 of XS
+XLP    leak    leak   VDD     VDD   sg13_lv_pmos  w=1u l=1u              ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XLO    msrc    leak   VDD     VDD   sg13_lv_pmos  w=120u l=1u ng=120     ad=21.8p as=21.8p pd=172u ps=172u
+XRL    msrc    VSS    VSS          rppd         w=0.5u l=77u   $ 40 kOhm
 
 * low-voltage cascodes, feet near 0.15 V at 12 uA
 XC0    X       NCAS   foot0   VSS   sg13_lv_nmos  w=20u l=0.5u ng=2      ad=6.8p as=6.8p pd=41.4u ps=41.4u
