@@ -1219,3 +1219,57 @@ Fix
   Open. The mirror must be kept out of its floor at 85 C, for example by
   sources lifted off VSS by a leakage replica at hot, or the capacitor
   must not follow X down.
+
+56. Lifted mirror sources with a pole at idle
+=============================================
+
+What failed
+  With the common source node of the mirror held only by its switch XS
+  and the leakage replica, the fan-out loop read 0.2 degrees at zero input
+  at fast_hot (scratch loop run of ``cloq_bias`` and ``cloq_fanout``, 3 nA
+  into X, loop opened at the follower's gate).
+
+Cause
+  At idle XS is saturated at the replica current and the mirror carries a
+  few nA, so the node sees a high impedance. The sources of eight mirror
+  devices and the drain of XS on that node make a second low pole, and the
+  line reaches X mostly through XS.
+
+Fix
+  A 40 kOhm rppd from the node to VSS. The zero input point then holds
+  72 degrees in the same scratch run and 64.8 degrees in the stability
+  bench (fast_hot, schematic). A larger replica current (1.5 times) cut it
+  to 45 degrees again.
+
+57. Shorter mirror pieces with the lifted sources
+=================================================
+
+What failed
+  With six 2 um or four 3 um pieces per mirror device (48 or 32 instances
+  instead of 96), the loop had no gain at zero input at typical and held
+  47 or 42 degrees at 12 uA (scratch loop run, typical).
+
+Cause
+  The shorter pieces leak 6 to 12 nA per device at typical, where the
+  replica lifts the sources by only about 10 mV. At 12 uA the shorter
+  stack puts the crossover higher (6.3 against 6.0 MHz) at less phase.
+
+Fix
+  None. The twelve 1 um pieces are kept.
+
+58. Sweep iterations with the lifted sources
+============================================
+
+What failed
+  The thresholds bench's sweep deck took 4568 Newton iterations and 52.5 s
+  of CPU, against 3322 iterations and 39.0 s with the previous fan-out
+  (the bench's own deck rerun alone, typical).
+
+Cause
+  A few sweep points no longer converge from their neighbour and fall back
+  to gmin stepping. The count is not set by the five added instances. It
+  moves between 3482 and 8320 when only the width of XS or the replica
+  ratio changes.
+
+Fix
+  Open.
