@@ -1084,7 +1084,7 @@ Fix
   them from the rerun, and the model bench prints conveyor_retries.
 
 49. Fan-out mirror conducts at zero gate voltage
-==================================
+================================================
 
 
 
@@ -1221,7 +1221,7 @@ Fix
   Open. The mirror must be kept out of its floor at 85 C, for example by
   sources lifted off VSS by a leakage replica at hot, or the capacitor
   must not follow X down.
-49. Mirror output conductance offsets the third conveyor
+56. Mirror output conductance offsets the third conveyor
 ========================================================
 
 What failed
@@ -1244,9 +1244,9 @@ Fix
   1.40 mV at slow_cold and 6.2 mV at fast_hot (scratch copy of the absval
   bench with X held at 0.29 V, schematic). At fast_hot the P pair leaks
   and GP cannot reach its idle level, so the amplifier balances off its
-  symmetry point. That part stays open with the rail servo (entry 52).
+  symmetry point. That part stays open with the rail servo (entry 59).
 
-50. Conveyor loop through the GP buffer at -12 uA
+57. Conveyor loop through the GP buffer at -12 uA
 =================================================
 
 What failed
@@ -1276,7 +1276,7 @@ Fix
   ``cloq_fanout``). At 40 x 40 um it held 46.9, 50.7 and 41.5 degrees at
   typical, slow_cold and fast_hot (same bench).
 
-51. SIGN slow at slow_cold
+58. SIGN slow at slow_cold
 ==========================
 
 What failed
@@ -1295,7 +1295,7 @@ Cause
   down, and it falls at about 0.1 V per us. The detector copies then take
   about 1 us more to move detect across the inverter's trip with 25 to
   50 nA. After +12 uA the steps to -50 nA, -0.5 uA and -12 uA read wrong
-  as well, because IIN first falls below X (entry 53).
+  as well, because IIN first falls below X (entry 60).
 
 Fix
   Partial. The detector copies are a full pass-stack copy on xr and half a
@@ -1304,7 +1304,7 @@ Fix
   NMOS from GN to IIN gated at VREF leaks 10 to 30 nA per square at
   fast_hot with VGS = 0, and a lower gate never turns on at slow_cold.
 
-52. Rail servo for the P pair
+59. Rail servo for the P pair
 =============================
 
 What failed
@@ -1345,7 +1345,7 @@ Fix
   sensing node held at VSS until the supply ramp ends, and an idle that is
   halved without slowing SIGN.
 
-53. IIN held below VSS after a full-scale reversal
+60. IIN held below VSS after a full-scale reversal
 ==================================================
 
 What failed
@@ -1368,9 +1368,9 @@ Cause
   only by the branch current.
 
 Fix
-  Open, with entry 51.
+  Open, with entry 58.
 
-54. Sign copy on the level of XREF
+61. Sign copy on the level of XREF
 ==================================
 
 What failed
@@ -1391,12 +1391,12 @@ Fix
   followers, which loads X with one gate. The sign bench then reads no
   wrong sign at fast_hot, and at slow_cold six instead of five: SIGN now
   rises after the step to +50 nA there, 3.30 us late, so the step to
-  -50 nA that follows must bring it down again (entry 51). The N replica of the class-AB pair stays
+  -50 nA that follows must bring it down again (entry 58). The N replica of the class-AB pair stays
   on xr, so its idle is set against a level up to 75 mV above X at zero
   input at fast_hot.
 
 
-49. Held-node trips fell back to gmin stepping at slow_cold
+62. Held-node trips fell back to gmin stepping at slow_cold
 ===========================================================
 
 What failed
@@ -1416,7 +1416,7 @@ Fix
   takes 27 s at slow_cold and gives the same trips to the last printed
   digit.
 
-50. Shorter idle before the decision steps changed their times
+63. Shorter idle before the decision steps changed their times
 ==============================================================
 
 What failed
@@ -1440,7 +1440,7 @@ Fix
   sooner can take less, once a longer idle leaves the steps' times
   unchanged.
 
-51. Wrong codes after reversals at slow_cold
+64. Wrong codes after reversals at slow_cold
 ============================================
 
 What failed
@@ -1460,7 +1460,7 @@ Fix
   Open. The fix belongs with the conveyor's revision (architecture 4.2),
   and the bench and its row stand as they are.
 
-52. CI over its CPU budget of 100 minutes
+65. CI over its CPU budget of 100 minutes
 =========================================
 
 What failed
@@ -1481,15 +1481,15 @@ Fix
   comparator's switching level and reads each trip where the holder's
   current passes zero, which takes 30 s a run against 74 s at typical
   with every held trip between the free sweep's points around it. The
-  decision bench's idle stays at 10 us (entry 50), and run B of the system
+  decision bench's idle stays at 10 us (entry 63), and run B of the system
   bench takes a fifth fewer time points with no gain in CPU time. The
   budget stays open.
 
-55. Rail servo against the fan-out at fast_hot
+66. Rail servo against the fan-out at fast_hot
 ==============================================
 
 What failed
-  The rail servo of entry 52 was retried with a clamp of two stacked
+  The rail servo of entry 59 was retried with a clamp of two stacked
   0.15/10 um PMOS diodes from the sensing node rd to VSS and a sink of
   twenty 0.15/10 um NMOS on NBA. With X held at 0.29 V it read 1.59% and
   14.8 nA at zero input at fast_hot, and 1.50% and 13.5 nA at ff, 1.08 V,
@@ -1522,7 +1522,7 @@ Fix
   fan-out holds at small currents, and rd needs a discharge that is active
   only during start-up.
 
-56. Lifted mirror sources with a pole at idle
+67. Lifted mirror sources with a pole at idle
 =============================================
 
 What failed
@@ -1543,7 +1543,7 @@ Fix
   bench (fast_hot, schematic). A larger replica current (1.5 times) cut it
   to 45 degrees again.
 
-57. Shorter mirror pieces with the lifted sources
+68. Shorter mirror pieces with the lifted sources
 =================================================
 
 What failed
@@ -1559,7 +1559,7 @@ Cause
 Fix
   None. The twelve 1 um pieces are kept.
 
-58. Sweep iterations with the lifted sources
+69. Sweep iterations with the lifted sources
 ============================================
 
 What failed
