@@ -15,20 +15,28 @@ section 2.2. The macro carries its own trim search, which sets the
 threshold ladder once at 27 C. It runs from 1.08 to 1.32 V on sg13_lv MOS,
 over -20 to 85 C.
 
-A class-AB current conveyor holds IIN at VREF and rectifies the input, and
-a sign detector reads its amplifier. A cascoded NMOS mirror copies the
-magnitude seven times. Each copy meets one branch of a trimmed PMOS unit
-ladder on a high-impedance summing node that drives an inverter pair, and
-kit cells encode the seven thermometer bits into CODE[2:0]. The ladder and
-the comparators form the drawn core.
+A class-AB current conveyor holds IIN at VREF. Current into IIN leaves
+through an NMOS pass stack straight into X, the fan-out input. Current out
+of IIN is supplied by the conveyor's P output, and a P copy of that output
+feeds the same magnitude into X, so the P output against its copy is the
+only ratio between the signs. The P gate line is driven through a follower
+buffer, and a sign detector compares a small copy of the pass stack with
+part of a P device. The fan-out is a cascoded NMOS mirror of W/L 4 that
+copies the magnitude seven times. A PMOS-pair amplifier drives a follower
+on its gate line and regulates X to XREF, a copy of the cascode feet, and
+the mirror sources sit on a node that a leakage replica lifts at hot. Each
+copy meets one branch of a trimmed PMOS unit ladder on a high-impedance
+summing node that drives an inverter pair, and kit cells encode the seven
+thermometer bits into CODE[2:0]. The ladder and the comparators form the
+drawn core.
 
 ::
 
                 VREF        VDD
                  |           |
-   IIN --+--[ cloq_absval ]--+-- IABS --[ cloq_fanout ]== 7 copies ==+
-         |   conveyor loop   |                                       |
-         |   sign detector --+-- SIGN                                v
+   IIN --+--[ cloq_absval ]--+-- X --[ cloq_fanout ]== 7 copies ==+
+         |   class-AB loop   |  (pass stack: +, P copy: -)        |
+         |   sign detector --+-- SIGN                             v
          |                                  +---------- cloq_core ---------------+
    IMASTER --[ cloq_bias ]-- bias lines --> | cloq_ladder: trim DAC, 103+8 units |
                                             | 7 x cloq_comparator (node, inv x2) |
@@ -97,9 +105,8 @@ reads 0 below 0.5 uA and 7 above 9.0 uA on either sign. SIGN is 1 for
 current into IIN and is specified from 50 nA. Both outputs are
 continuous-time and settle within the decision time of section 6 after a
 step of the input. The benches ramp the supply over 2 us and apply their
-first input 10 us later. At slow_cold the class-AB bias of the present
-conveyor settles only about 16 us after power-up, which the first sign
-steps still see (section 11).
+first input 10 us later. At slow_cold SIGN settles only 2.9 to 4.0 us
+after a step to plus or minus 50 nA (section 11).
 
 The ladder current is set by the trim DAC,
 
@@ -158,74 +165,79 @@ typical figure and its worst figure with the corner where it occurs.
      - Status
    * - Absolute-value error, 0.5 to 12 uA, both signs
      - 2%
-     - 1.08%
-     - 4.46% (fast_hot), 3.88% (slow_cold)
+     - 0.59%
+     - 6.78% (fast_hot), 0.09% (slow_cold)
      - absval bench, schematic
      - not met
    * - Absolute-value error below 0.5 uA
      - 10 nA
-     - 4.6 nA
-     - 43.2 nA (fast_hot)
+     - 7.5 nA
+     - 41.4 nA (fast_hot), 2.4 nA (slow_cold)
      - absval bench, schematic
      - not met
    * - Wrong signs, inputs of 50 nA or more
      - 0
      - 0
-     - 3 (slow_cold)
+     - 6 (slow_cold), 0 (fast_hot)
      - sign bench, schematic
      - not met
    * - Smallest loop phase margin
      - 45 deg
-     - -70.3 deg
-     - -71.0 deg (fast_hot)
+     - 51.1 deg
+     - 47.4 deg (fast_hot), 53.0 deg (slow_cold)
      - stability bench, schematic
-     - not met
+     - met
    * - Threshold error after trim
      - 4%
-     - 1.25%
-     - 5.50% (fast_hot), 3.50% (slow_cold)
+     - 0.85%
+     - 5.67% (fast_hot), 0.42% (slow_cold)
      - thresholds bench, extracted core
      - not met
    * - Threshold error after trim, 20 mismatch samples
      - 4%
-     - 7 of 20 met
-     - 3 of 20 met (slow_cold), none (fast_hot), 20% or more in four
-       samples
+     - MISMATCH_TBD of 20 met
+     - MISMATCH_TBD
      - thresholds bench, extracted core
-     - not met
+     - MISMATCH_TBD
    * - Threshold error before trim, code 16, nominal run
      - printed
-     - 2.70%
-     - 7.35% (fast_hot)
+     - 2.32%
+     - 7.06% (fast_hot), 2.85% (slow_cold)
      - thresholds bench, extracted core
      - printed
    * - Decision time, step from zero to 1.1 x threshold
      - 2 us
-     - 1.71 us
-     - 4 us or more (slow_cold), 1.67 us (fast_hot)
+     - @DEC_TYP@
+     - @DEC_WORST@
      - decision bench, extracted core
-     - not met
+     - @DEC_STATUS@
+   * - Wrong codes or signs 2 us after a reversal
+     - 0
+     - @REV_TYP@
+     - @REV_WORST@
+     - decision bench, extracted core
+     - @REV_STATUS@
    * - Wrong codes on a ramp of both signs, trim set, typical
      - 0
-     - 0
-     - 0
+     - SYSTEM_TBD
+     - typical only
      - system bench, extracted core
-     - met
+     - SYSTEM_TBD
    * - Wrong codes on a ramp of both signs, trim set, every corner
      - 0
-     - 0
-     - 0 (every corner)
+     - SYSTEM_TBD
+     - SYSTEM_TBD
      - system bench, extracted core
-     - met
+     - SYSTEM_TBD
    * - Supply current, 9 uA in
      - 300 uA
-     - 166.2 uA
+     - 163.5 uA
      - typical only
      - supply bench, schematic
      - met
    * - Model transitions against the transistors
      - 2%
-     - 0.57%
+     - 0.90%
      - typical only
      - model bench, model against schematic blocks and extracted core
      - met
@@ -236,46 +248,100 @@ typical figure and its worst figure with the corner where it occurs.
      - core bench (``cloq_core.toml``), extracted core
      - met
 
-A mismatch sample whose trip lies beyond the thresholds bench's 20% window
-is counted at the window's edge, so "20% or more" is a bound. The worst
-threshold error before trim over the mismatch samples is 27.6% (slow_cold).
-The trim search finds TRIM 18 with HALF clear at every corner (codes 18 and
-17 on the two signs), and the system bench's search by ``cloq_trim`` in
-d_cosim finds the same code.
+The thresholds bench holds every summing node at its own comparator's
+switching level, so no comparator flips during the sweep, and reads each
+trip where the current into the holder passes zero. A mismatch sample
+whose trip lies beyond the bench's 20% window is counted at the window's
+edge, so "20% or more" is a bound. The worst threshold error before trim
+over the mismatch samples is MISMATCH_TBD. The two searches find code 17
+on both signs at typical and fast_hot and code 18 on both signs at
+slow_cold, so the code held is TRIM 17 with HALF set, or TRIM 18 with HALF
+set at slow_cold.
 
-The sign asymmetry of the conveyor, positive against negative output at
-the same magnitude, is printed by the absval bench for the nominal run.
+The absval bench reads the current into X, the fan-out input, with the
+fan-out outputs held at VDD/2. For the nominal run it prints the sign
+asymmetry, positive against negative current into X at the same
+magnitude, and the current into X at zero and small inputs, as below.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - 0.5 uA
-     - 3 uA
-     - 9 uA
-     - Current into the fan-out at zero input
+     - Asymmetry, 0.5 uA
+     - Asymmetry, 3 uA
+     - Asymmetry, 9 uA
+     - Into X, zero input
+     - Into X, +50 nA
+     - Into X, -50 nA
+     - Into X, +0.5 uA
+     - Into X, -0.5 uA
    * - typical
-     - +0.66%
-     - +1.01%
-     - +0.91%
-     - 4.6 nA
+     - +0.37%
+     - +0.06%
+     - +0.00%
+     - 7.5 nA
+     - 53.9 nA
+     - 52.2 nA
+     - 502.9 nA
+     - 501.1 nA
    * - slow_cold
-     - -1.17%
-     - -0.20%
-     - -1.61%
-     - 5.4 nA
+     - +0.02%
+     - -0.03%
+     - -0.05%
+     - 2.4 nA
+     - 50.3 nA
+     - 49.7 nA
+     - 499.7 nA
+     - 499.5 nA
    * - fast_hot
-     - +2.54%
-     - +1.90%
-     - +2.22%
-     - 43.2 nA
+     - +4.84%
+     - +0.89%
+     - +0.30%
+     - 41.4 nA
+     - 86.2 nA
+     - 64.2 nA
+     - 533.9 nA
+     - 509.3 nA
+
+The same runs give the offset of IIN from VREF at zero input, also as the
+current it drives through the input source's 2 MOhm, and the level of X,
+which the fan-out regulates to XREF, in the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - IIN - VREF, zero input
+     - As a current
+     - X, zero input
+     - X, +12 uA
+     - X, -12 uA
+   * - typical
+     - -0.24 mV
+     - -0.12 nA
+     - 0.252 V
+     - 0.324 V
+     - 0.324 V
+   * - slow_cold
+     - +0.65 mV
+     - +0.32 nA
+     - 0.226 V
+     - 0.311 V
+     - 0.312 V
+   * - fast_hot
+     - +5.61 mV
+     - +2.81 nA
+     - 0.282 V
+     - 0.352 V
+     - 0.352 V
 
 .. figure:: plot_mismatch.png
 
    Worst threshold error after trim of each mismatch sample at each
-   corner (thresholds bench, CI run, schematic blocks with the core
-   extracted, plotted by ``doc/plots.tcl``). A sample at 20% lies at the
-   window's edge or beyond. The dashed line is the 4% limit.
+   corner (thresholds bench with held summing nodes, CI run, schematic
+   blocks with the core extracted, plotted by ``doc/plots.tcl``). A sample
+   at 20% lies at the window's edge or beyond. The dashed line is the 4%
+   limit.
 
 6 Decision timing
 =================
@@ -360,8 +426,8 @@ corner, so the excess belongs to the conveyor.
 7 Supply current
 ================
 
-The supply current with 9 uA applied is 165.5 uA for current into IIN and
-166.2 uA for current out of it, at the typical corner (supply bench, CI
+The supply current with 9 uA applied is 145.6 uA for current into IIN and
+163.5 uA for current out of it, at the typical corner (supply bench, CI
 run, schematic). The limit is 300 uA.
 
 8 Real-number model
@@ -369,11 +435,11 @@ run, schematic). The limit is 300 uA.
 
 ``model/cloq_model.sv`` is a real-number SystemVerilog model of the analog
 macro. Its input is the signed current in A and the trim pins, and its
-outputs are SIGN and CODE[2:0]. It computes
+outputs are SIGN and CODE[2:0]. It computes the current into X,
 
-   IABS = gain+ x IIN + I0 for IIN > 0, and gain- x (-IIN) + I0 otherwise,
+   X = gain+ x IIN + I0 for IIN > 0, and gain- x (-IIN) + I0 otherwise,
 
-   output k = ratio k x IABS,
+   output k = ratio k x X,
 
    branch k = I_k(16) x (dac_gain x (0.840 + 0.01 x TRIM + 0.005 x HALF) + dac_offset),
 
@@ -384,15 +450,16 @@ the start of the run and are never typed into the model.
 The model bench (``benches/model.tcl``) measures the parameters at the
 corner from block simulations. The conveyor with the fan-out as its load,
 every output held at VDD/2, gives each sign's gain (the mean of
-(IABS - I0) / abs(IIN) over the seven thresholds), I0 at zero input and the
+(X - I0) / abs(IIN) over the seven thresholds), I0 at zero input and the
 seven ratios at their own thresholds. The drawn core with its bias, every
 summing node held at VDD/2, gives the seven branches at code 16 and the
 DAC's gain and offset, fitted over codes 0, 16, 16 with HALF, and 31. The
 bench then runs the thresholds bench's two searches on the transistors,
 finds the model's 14 transitions at that code in Icarus by bisection, and
-simulates the transistors' 14 trips at the same code. The parameters of
-the CI run at typical are listed below (model bench, CI run, schematic
-blocks with the core extracted).
+reads the transistors' 14 trips at the same code with the summing nodes
+held, as the thresholds bench does. The parameters of the CI run at
+typical are listed below (model bench, CI run, schematic blocks with the
+core extracted).
 
 .. list-table::
    :header-rows: 1
@@ -400,44 +467,42 @@ blocks with the core extracted).
    * - Parameter
      - Value
    * - gain+, gain-
-     - 1.00781, 0.99849
+     - 0.99683, 0.99575
    * - I0
-     - 3.88 nA
+     - 7.67 nA
    * - ratio 1 to 7
-     - 1.00229, 1.00151, 1.00090, 1.00040, 1.00012, 0.99938, 0.99455
+     - 1.00235, 1.00183, 1.00163, 1.00165, 1.00199, 1.00266, 1.00506
    * - branch 1 to 7 at code 16
      - 0.4924, 0.9849, 1.7236, 2.9547, 4.4320, 5.9094, 8.8641 uA
    * - dac_gain, dac_offset
      - 1.00146, -0.00150
 
-With the code found by the search (TRIM 18, HALF clear), every model
-transition lies within 0.57% of the transistors' trip, against the 2% of
-the specification. The worst is threshold 1 of the positive sign, where
-the model reads 0.4934 uA and the transistors 0.4963 uA. The transistors'
-trips are read on the sweep's grid of 0.5% within 2% of the nominal, which
-bounds the agreement that the comparison can show.
+With the code found by the search (TRIM 17, HALF set), every model
+transition lies within 0.90% of the transistors' trip, against the 2% of
+the specification. The worst is threshold 1 of the negative sign, where
+the model reads 0.4931 uA and the transistors 0.4976 uA. The transistors'
+trips are interpolated where the held current passes zero, between sweep
+points 4% apart within 8% of the nominal and 6% apart beyond. A sweep with
+points 0.5% apart gives the same trips within 0.003% at typical.
 
 .. figure:: plot_transfer.png
 
    Code against input for both signs, signed by SIGN: the model's
-   transfer characteristic (``records/model_transfer.csv``, model) with
-   the transistors' trips of the CI run's model bench (schematic blocks
-   with the core extracted), typical, plotted by ``doc/plots.tcl``.
+   transfer characteristic (``records/model_transfer.csv``, model, from
+   ``make records``) with the transistors' trips of the CI run's model
+   bench (schematic blocks with the core extracted), typical, plotted by
+   ``doc/plots.tcl``.
 
-Two records run on the model outside CI, as make targets whose results are
-committed. ``make model-mismatch`` measures the block parameters of 200
-mismatch samples at typical and runs each through the model, searches
-included (``records/model_mismatch.rst``). Of the 200 samples, 68 hold
-every threshold within 4% after trim, against 7 of 20 in the transistors'
-mismatch run. The worst error of a sample averages 6.6% after trim, with a
-sigma of 4.3% and a greatest of 22.2%, and 10.8% before trim. Every
-transition spreads by about 6.8% sigma on the positive sign and 5.0 to
-5.2% on the negative, the conveyor's sign asymmetry. ``make model-finger``
-runs the model bench on a copy with the planted fan-out fault
-(``records/model_fanout_finger.rst``). The fault moves the model's
-1.75 uA transition from 1.739 to 1.986 uA and the transistors' from 1.737
-to between 1.969 and 2.013 uA, so the model follows the fault within
-0.71%.
+Three records run on the model outside CI, as make targets whose results
+are committed. ``make model-transfer`` writes the model's transfer
+characteristic, ``make model-mismatch`` measures the block parameters of
+200 mismatch samples at typical and runs each through the model, searches
+included (``records/model_mismatch.rst``), and ``make model-finger`` runs
+the model bench on a copy with the planted fan-out fault
+(``records/model_fanout_finger.rst``). The committed records were made on
+the previous conveyor and fan-out and have not been remade on this
+revision, so their figures are not quoted here. ``make records`` remakes
+all three.
 
 9 Trim logic
 ============
@@ -516,8 +581,9 @@ not drawn yet.
 
 The rows below are not met. Each stands in ``signoff/pending`` with its
 reason, and ``records/`` keeps every attempt with its figure and the reason
-it missed. Every one of them belongs to the conveyor, ``cloq_absval``,
-which the next revision replaces by a pass-stack rectifier.
+it missed. Every one of them is set by the conveyor, ``cloq_absval``, at a
+single corner: its P units leak at 85 C, and at -20 C its drive is slow
+once IIN leaves the range of its level shifters.
 
 .. list-table::
    :header-rows: 1
@@ -527,39 +593,69 @@ which the next revision replaces by a pass-stack rectifier.
      - Worst figure
      - Reason
    * - Absolute-value error
-     - 4.46% (fast_hot), 3.88% (slow_cold)
-     - The conveyor's long N units conduct at zero VGS at 85 C, and the
-       fan-out input level starves the P copy at slow_cold
-       (``records/absolute_value.rst``).
+     - 6.78% (fast_hot)
+     - At 85 C the P units conduct at zero VSG, and GP cannot reach the
+       class-AB idle level. The positive side then reads 533.9 nA at
+       +0.5 uA against 509.3 nA at -0.5 uA. A rail servo for the P pair
+       cut the zero-input current to 15 nA with X held at a fixed level,
+       but not with the fan-out in place, and was not landed (``records/absolute_value.rst``, attempts 9 and
+       10).
    * - Absolute-value error below 0.5 uA
-     - 43.2 nA (fast_hot)
-     - Leakage of the conveyor's N units at 85 C.
+     - 41.4 nA (fast_hot)
+     - The same leakage, which leaves 41.4 nA in X at zero input.
    * - Wrong signs
-     - 3 (slow_cold)
-     - Two steps come before the class-AB bias has settled after power-up,
-       and the step to -50 nA after +12 uA cannot move GN within 2 us.
-   * - Loop phase margin
-     - -70 deg (every corner)
-     - The fold loop at +12 uA, whose phase rises past 180 degrees before
-       its gain falls through unity. Every other loop holds 48.3 degrees
-       or more (``records/loop_phase_margin.rst``).
+     - 6 (slow_cold)
+     - The amplifier's drive grows only a few times once IIN leaves the
+       level shifters' range, so SIGN crosses 2.9 to 4.0 us after each
+       50 nA step, later than the bench's 2 us. After +12 uA, IIN first
+       falls below X and the pass stack conducts backwards, so the steps
+       to -50 nA, -0.5 uA and -12 uA read wrong as well (design log 58
+       and 60).
    * - Threshold error after trim
-     - 5.50% (fast_hot)
-     - The conveyor's leakage reaches the fan-out at 85 C
-       (``records/threshold_error.rst``).
-   * - Threshold error with mismatch
-     - 20% or more, with 7, 3 and 0 of 20 samples met
-     - The conveyor's output units leave a sign asymmetry of about 13%
-       sigma, which the two-sided search only halves.
-   * - Decision time
-     - 4 us or more (slow_cold)
-     - The step to -0.55 uA waits on the conveyor to bring IIN back to
-       VREF (``records/decision_time.rst``).
+     - 5.67% (fast_hot)
+     - Threshold 1 of the positive sign trips at 0.4717 uA, 5.0% below
+       the negative one, from the conveyor's leakage and sign asymmetry
+       at 85 C. The previous fan-out gives the same trips
+       (``records/threshold_error.rst``, attempt 6).
+@DEC_ROWS@
+Whether the mismatch row is met is decided by the 20 samples of the CI
+run (section 5). Over 20 samples of the absval bench at typical the sign
+asymmetry of this conveyor has a sigma of 1.25%, 0.61% and 0.44% at 0.5, 3
+and 9 uA, and the offset of IIN a sigma of 3.56 mV (1.78 nA), several
+times the 0.7 nA of the error budget (``records/absolute_value.rst``,
+attempt 9).
 
-The planted faults on the fan-out (one finger short on output 3) and on the
-fold mirror stay pending too, because their rows already fail at a corner
-and so cannot show the fault. The fan-out fault moves the model's 1.75 uA
-transition with the transistors' (section 8). Two crossed corners miss the
-absolute-value rows: ff at 1.32 V and -20 C (2.29% and 10.36 nA) and ff at
-1.08 V and 85 C (2.68% and 39.9 nA), where the thresholds still hold
-(``records/crossed_corners.rst``, run outside CI).
+The planted faults on the fan-out (one finger short on output 3) and on
+the P copy (one of its four units left out) cannot show while their rows
+already fail at fast_hot.
+
+The crossed corners were run with ``make crossings`` (absval and
+thresholds benches, schematic blocks with the core extracted). Four of the
+eight miss an absolute-value row, as the table below shows, and only ff at
+1.08 V and 85 C misses the threshold row. ss at 1.32 V and -20 C, sf, and
+tt with either set of passives meet every row, with 7.8 nA or less
+below 0.5 uA and 0.88% or less after trim.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossed corner
+     - Absolute-value error
+     - Below 0.5 uA
+     - Threshold error after trim
+   * - ff, 1.08 V, 85 C
+     - 6.28%
+     - 37.9 nA
+     - 5.60%
+   * - ff, 1.32 V, -20 C
+     - 1.67%
+     - 19.9 nA
+     - 2.01%
+   * - fs, 1.20 V, 27 C
+     - 1.33%
+     - 16.4 nA
+     - 1.40%
+   * - ss, 1.08 V, 85 C
+     - 0.78%
+     - 14.3 nA
+     - 1.07%

@@ -4,12 +4,16 @@ Design review
 
 The plan of cloq was reviewed before design work by readers who had only
 the specification and the plan, and each failing case they could show was
-fixed in the plan. A second reading later added three cases (R1 to R3), and
-a review of the first cut added DR9 to DR22. The table below keeps every
-case with its fix and the test or run that covers it. Results of DR1 to R3
-are from the first cut's run on the schematic; results of DR9 to DR22 are
-from the full ``signoff run`` whose table is in the README, with the core
-extracted from its layout, unless a scratch deck is named.
+fixed in the plan. A second reading later added three cases (R1 to R3), a
+review of the first cut added DR9 to DR22, and a review of the plan's third
+revision, the pass-stack conveyor and the regulated fan-out input, added
+DR23 to DR28. The table below keeps every case with its fix and the test or
+run that covers it. Results of DR1 to R3 are from the first cut's run on
+the schematic, and results of DR9 to DR22 from the full ``signoff run`` of
+the second revision (records/ci_time.rst, attempt 3). Results of DR23 to
+DR28 are from the full ``signoff run`` whose table is in the README. The
+later runs simulate the blocks as schematics with the core extracted from
+its layout, unless a scratch deck is named.
 
 .. list-table::
    :header-rows: 1
@@ -251,3 +255,87 @@ extracted from its layout, unless a scratch deck is named.
      - The crossings run outside CI (``make crossings``); both circuit
        faults aim at rows without samples.
      - records/crossed_corners.rst; CPU total in the README.
+   * - DR23
+     - A step from zero to -50 nA at slow_cold, SIGN read at 2 us: the
+       2 MOhm source lets the translinear branches grow about sixfold, and
+       they must move GP with the matched P pair, 1.5 to 2.2 pF.
+     - high
+     - GP is driven from the amplifier through an NMOS follower at 2 uA
+       and a PMOS follower at 8 uA, with a MIM capacitor across the pair
+       that keeps the loop stable at -12 uA. The sign detector is a small
+       pass-stack copy against half a P unit. SIGN is still slow at
+       slow_cold, because the amplifier's drive grows only a few times
+       once IIN leaves the level shifters' range (design log 58). Open.
+     - sign bench: no wrong sign at typical and fast_hot, 6 at slow_cold
+       (open); SIGN after a 50 nA step within 1.76 us at typical, 1.90 us
+       at fast_hot and 2.87 to 4.02 us at slow_cold. Stability bench with
+       the buffer inside the conveyor loop: worst conveyor point 51.1,
+       54.5 and 47.4 degrees at typical, slow_cold and fast_hot (-0.5,
+       -0.5 and -12 uA).
+   * - DR24
+     - Zero input at ff, 85 C: the P output and P copy conduct at VSG = 0,
+       and X receives that current twice.
+     - high
+     - The source-rail servo of the P pair on a replica unit was built in
+       five variants and not landed. The best held fast_hot with X at a
+       fixed 0.29 V in a scratch deck (1.59% and 14.8 nA), but with the
+       fan-out it settled 15 us after the supply ramp or left 80 nA in X
+       (design log 59 and 66). The fan-out now holds X at 0.28 V at zero
+       input at fast_hot (DR27), which halved the current. Open.
+     - absval bench at fast_hot: 6.78% and 41.4 nA (open), 41.4, 86.2 and
+       64.2 nA into X at zero, +50 and -50 nA, 533.9 and 509.3 nA at plus
+       and minus 0.5 uA; the ff, 1.08 V, 85 C crossing in
+       records/crossed_corners.rst.
+   * - DR25
+     - X window at slow_cold and 12 uA: the pass stack needs X at most
+       about 0.33 V, and a W/L 1 fan-out input holds its foot at 0.22 V
+       or more.
+     - high
+     - Fan-out devices of W/L 4 (49/12 um, twelve 1 um pieces in series).
+       X is held at XREF, a copy of the cascode feet plus about 0.1 V, by
+       a PMOS-pair amplifier driving a follower on the gate line.
+     - absval bench, X at 0 and at 12 uA: 0.252 and 0.324 V at typical,
+       0.226 and 0.311 V at slow_cold, 0.282 and 0.352 V at fast_hot (1.32
+       V). Thresholds bench at slow_cold: 0.42% after trim.
+   * - DR26
+     - Threshold 1 over the samples at -20 C: an offset at IIN is a
+       current of opposite sign on the two signs, which a gain trim
+       cannot remove.
+     - medium
+     - Matched diodes at the ends of both branches, and the pull-down
+       mirror device 12% narrower, against the kit's output conductance
+       in weak inversion (design log 56). The random part is not yet
+       within its budget. Open.
+     - absval bench, offset of IIN at zero: -0.24 mV (-0.12 nA) at
+       typical, 0.65 mV (0.32 nA) at slow_cold, 5.61 mV (2.81 nA) at
+       fast_hot, where the P units' leakage sets it. Twenty samples at
+       typical (absval bench, scratch fan-out of an earlier cut): 3.56
+       mV sigma, 1.78 nA against 0.7 nA.
+   * - DR27
+     - Fan-out loop with X as its one integrator: 50 degrees at 12 uA
+       and the 0.55 uA step within 0.6 us need about 2.5 mS of drive.
+     - medium
+     - The follower's bias grows with the signal through an unmatched
+       diode copy, a small copy of the mirror feeds the line current back
+       into the drive node so the gain falls at 12 uA, and X carries
+       10 pF with a 2 kOhm lead zero. The mirror's sources share a node
+       lifted by twice a replica's leakage, so the line keeps the mirror
+       below its leakage at fast_hot and the loop keeps its gain at zero
+       input (design log 67).
+     - stability bench, fan-out loop: worst 56.8, 53.0 and 56.4 degrees at
+       typical, slow_cold and fast_hot (-0.5 uA), 64.6 degrees or more at
+       zero and plus and minus 50 nA at fast_hot. Decision bench, the
+       0.55 uA steps: SEE_DEC055. Supply bench: SEE_SUPPLY.
+   * - DR28
+     - Full-scale reversal at slow_cold: IIN held below VSS for 5 us while
+       GP slewed at 50 mV per us, and the code read 0, then 3, for about
+       5 us.
+     - high
+     - Not fixed. GN slews at 13.5 to 22 V per us, and GP at 5 to 7 V per
+       us at first, but then at about 50 mV per us, and on +12 to -12 uA
+       IIN sits at VSS for about 3 us while the pass stack conducts
+       backwards from X (scratch transient at slow_cold, design log 60).
+       Open.
+     - decision bench: reversals between plus and minus 3.3 and 9.9 uA,
+       eight in one chain, code and SIGN read 2 us after each edge:
+       SEE_REV.

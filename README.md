@@ -12,10 +12,9 @@ sg13_lv MOS, over -20 to 85 C.
 ```
               VREF        VDD
                |           |
- IIN --+--[ cloq_absval ]--+-- IABS --[ cloq_fanout ]== 7 copies ==+
-       |   conveyor loop   |                                       |
-       |   fold mirror     |                                       |
-       |   sign detector --+-- SIGN                                v
+ IIN --+--[ cloq_absval ]--+-- X --[ cloq_fanout ]== 7 copies ==+
+       |   class-AB loop   |  (pass stack: +, P copy: -)        |
+       |   sign detector --+-- SIGN                             v
        |                                  +---------- cloq_core ---------------+
  IMASTER --[ cloq_bias ]-- bias lines --> | cloq_ladder: trim DAC, 103+8 units |
                                           | 7 x cloq_comparator (node, inv x2) |
@@ -26,13 +25,19 @@ sg13_lv MOS, over -20 to 85 C.
  CLK RST_N START LOAD LOAD_CODE LOAD_HALF --[ cloq_trim ]-- TRIM[4:0], HALF, DONE
 ```
 
-A class-AB current conveyor holds IIN at VREF and rectifies the current. A
-cascoded NMOS mirror copies the magnitude seven times, and each copy meets
-one branch of a trimmed PMOS unit ladder on a summing node that drives an
-inverter pair. Kit cells encode the thermometer bits. `rtl/cloq_trim.sv`
-trims the ladder once at 27 C, by successive approximation on each sign of
-the 3.0 uA threshold, and holds the code midway between the two. The core
-(ladder and comparators) is drawn in Magic by `layout/cloq_core.tcl`.
+A class-AB current conveyor holds IIN at VREF. Current into IIN leaves
+through an NMOS pass stack straight into X, the fan-out input, and current
+out of IIN is matched by a P copy of the conveyor's P output, which also
+feeds X, as in the absolute-value circuit of the same dissertation
+(section 3.3). The P output against its copy is the only ratio between the
+signs. The P gate line is driven through a follower buffer. A cascoded
+NMOS mirror of W/L 4 holds X at a copy of its cascode feet and copies the
+magnitude seven times, and each copy meets one branch of a trimmed PMOS
+unit ladder on a summing node that drives an inverter pair. Kit cells
+encode the thermometer bits. `rtl/cloq_trim.sv` trims the ladder once at
+27 C, by successive approximation on each sign of the 3.0 uA threshold,
+and holds the code midway between the two. The core (ladder and
+comparators) is drawn in Magic by `layout/cloq_core.tcl`.
 `model/cloq_model.sv` is a real-number model of the macro whose parameters
 come from block simulations, and `doc/datasheet.rst` is the datasheet.
 
