@@ -198,7 +198,7 @@ typical figure and its worst figure with the corner where it occurs.
      - MISMATCH_TBD of 20 met
      - MISMATCH_TBD
      - thresholds bench, extracted core
-     - MISMATCH_TBD
+     - not met
    * - Threshold error before trim, code 16, nominal run
      - printed
      - 2.32%
@@ -207,16 +207,16 @@ typical figure and its worst figure with the corner where it occurs.
      - printed
    * - Decision time, step from zero to 1.1 x threshold
      - 2 us
-     - @DEC_TYP@
-     - @DEC_WORST@
+     - 1.37 us
+     - 3.65 us (slow_cold), 1.30 us (fast_hot)
      - decision bench, extracted core
-     - @DEC_STATUS@
+     - not met
    * - Wrong codes or signs 2 us after a reversal
      - 0
-     - @REV_TYP@
-     - @REV_WORST@
+     - 3
+     - 7 (slow_cold), 3 (fast_hot)
      - decision bench, extracted core
-     - @REV_STATUS@
+     - not met
    * - Wrong codes on a ramp of both signs, trim set, typical
      - 0
      - SYSTEM_TBD
@@ -347,9 +347,9 @@ which the fan-out regulates to XREF, in the table below.
 =================
 
 Each step rises from zero to 1.1 times one nominal threshold after 10 us
-of idle, and the decision time runs from the start of its 20 ns edge to
-the comparator output at VDD/2. The table gives the time of every step in
-us (decision bench, CI run, extracted core).
+of idle and is held 4 us, and the decision time runs from the start of its
+20 ns edge to the comparator output at VDD/2. The table gives the time of
+every step in us (decision bench, CI run, extracted core).
 
 .. list-table::
    :header-rows: 1
@@ -362,60 +362,128 @@ us (decision bench, CI run, extracted core).
      - fast_hot, +
      - fast_hot, -
    * - 0.55 uA
-     - 1.69
-     - 1.71
-     - 3.20
-     - 4.00 (undecided)
-     - 1.52
-     - 1.67
+     - 0.90
+     - 1.37
+     - 1.27
+     - 3.65
+     - 1.00
+     - 0.87
    * - 1.1 uA
-     - 1.15
-     - 1.21
-     - 1.11
-     - 1.39
-     - 1.20
-     - 1.38
+     - 0.67
+     - 1.03
+     - 0.65
+     - 1.59
+     - 0.87
+     - 0.83
    * - 1.925 uA
-     - 1.02
-     - 1.11
-     - 0.84
-     - 1.19
-     - 1.14
-     - 1.34
-   * - 3.3 uA
-     - 0.90
-     - 1.01
-     - 0.60
-     - 1.04
-     - 1.07
-     - 1.22
-   * - 4.95 uA
      - 0.75
-     - 0.96
-     - 0.78
-     - 0.98
-     - 1.01
-     - 1.15
-   * - 6.6 uA
-     - 0.70
-     - 0.90
-     - 0.94
-     - 0.94
-     - 0.93
-     - 1.06
-   * - 9.9 uA
-     - 0.78
-     - 0.86
-     - 1.18
-     - 0.96
-     - 0.84
      - 0.99
+     - 0.82
+     - 1.45
+     - 0.93
+     - 1.00
+   * - 3.3 uA
+     - 0.74
+     - 1.01
+     - 0.75
+     - 1.56
+     - 0.93
+     - 1.17
+   * - 4.95 uA
+     - 0.65
+     - 1.03
+     - 0.64
+     - 1.72
+     - 0.92
+     - 1.28
+   * - 6.6 uA
+     - 0.56
+     - 0.96
+     - 0.36
+     - 1.89
+     - 0.88
+     - 1.30
+   * - 9.9 uA
+     - 0.38
+     - 0.77
+     - 0.39
+     - 2.09
+     - 0.74
+     - 1.26
 
-The steps at 0.55 uA are the slowest, because the conveyor must bring IIN
-back to VREF before the smallest branch can trip. At slow_cold the negative
-0.55 uA step has not decided when the bench reads it 4 us after the edge,
-and that bound is printed. The core alone decides within 1.53 us at every
+Every step decides within its hold at every corner. At typical and
+slow_cold the negative steps are the slower ones, because current out of
+IIN reaches X only once the amplifier has moved GP and the P copy. At
+slow_cold they take 1.45 to 3.65 us, and the steps to -0.55 and -9.9 uA
+miss the 2 us limit. The core alone decides within 1.53 us at every
 corner, so the excess belongs to the conveyor.
+
+The same transient reverses the input between 1.1 times thresholds 4 and
+7 of either sign (plus and minus 3.3 and 9.9 uA), each of the eight
+reversals once, and reads CODE and SIGN 2 us after each 20 ns edge. Each
+level is held 6 us. The codes read are listed below, with the right code
+in the second column. A reversal counts once for a wrong code and once
+for a wrong sign.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Reversal
+     - Right code
+     - typical
+     - slow_cold
+     - fast_hot
+   * - +3.3 to -3.3 uA
+     - 4
+     - 3
+     - 0, SIGN wrong
+     - 3
+   * - -3.3 to +9.9 uA
+     - 7
+     - 7
+     - 7
+     - 7
+   * - +9.9 to -9.9 uA
+     - 7
+     - 6
+     - 0, SIGN wrong
+     - 6
+   * - -9.9 to +3.3 uA
+     - 4
+     - 4
+     - 4
+     - 4
+   * - +3.3 to -9.9 uA
+     - 7
+     - 7
+     - 0
+     - 7
+   * - -9.9 to +9.9 uA
+     - 7
+     - 7
+     - 7
+     - 7
+   * - +9.9 to -3.3 uA
+     - 4
+     - 3
+     - 0, SIGN wrong
+     - 3
+   * - -3.3 to +3.3 uA
+     - 4
+     - 4
+     - 4
+     - 4
+   * - Wrong codes and signs
+     - 0
+     - 3
+     - 7
+     - 3
+
+Every reversal to a positive level reads right at every corner. Three of
+the four reversals to a negative level read one code low at typical and
+fast_hot, and at slow_cold all four read code 0, three of them with SIGN
+still high. One level at slow_cold is still wrong at the end of its 6 us
+hold.
 
 .. figure:: plot_decision.png
 
@@ -581,9 +649,10 @@ not drawn yet.
 
 The rows below are not met. Each stands in ``signoff/pending`` with its
 reason, and ``records/`` keeps every attempt with its figure and the reason
-it missed. Every one of them is set by the conveyor, ``cloq_absval``, at a
-single corner: its P units leak at 85 C, and at -20 C its drive is slow
-once IIN leaves the range of its level shifters.
+it missed. Every one of them is set by the conveyor, ``cloq_absval``. Its P
+units leak at 85 C, its drive at -20 C is slow once IIN leaves the range
+of its level shifters, and at every corner a reversal to a negative input
+leaves the code low 2 us after the edge.
 
 .. list-table::
    :header-rows: 1
@@ -598,8 +667,8 @@ once IIN leaves the range of its level shifters.
        class-AB idle level. The positive side then reads 533.9 nA at
        +0.5 uA against 509.3 nA at -0.5 uA. A rail servo for the P pair
        cut the zero-input current to 15 nA with X held at a fixed level,
-       but not with the fan-out in place, and was not landed (``records/absolute_value.rst``, attempts 9 and
-       10).
+       but not with the fan-out in place, and was not landed
+       (``records/absolute_value.rst``, attempts 9 and 10).
    * - Absolute-value error below 0.5 uA
      - 41.4 nA (fast_hot)
      - The same leakage, which leaves 41.4 nA in X at zero input.
@@ -615,15 +684,31 @@ once IIN leaves the range of its level shifters.
      - 5.67% (fast_hot)
      - Threshold 1 of the positive sign trips at 0.4717 uA, 5.0% below
        the negative one, from the conveyor's leakage and sign asymmetry
-       at 85 C. The previous fan-out gives the same trips
+       at 85 C. The previous fan-out gives the same trips there
        (``records/threshold_error.rst``, attempt 6).
-@DEC_ROWS@
-Whether the mismatch row is met is decided by the 20 samples of the CI
-run (section 5). Over 20 samples of the absval bench at typical the sign
-asymmetry of this conveyor has a sigma of 1.25%, 0.61% and 0.44% at 0.5, 3
-and 9 uA, and the offset of IIN a sigma of 3.56 mV (1.78 nA), several
-times the 0.7 nA of the error budget (``records/absolute_value.rst``,
-attempt 9).
+   * - Decision time
+     - 3.65 us (slow_cold)
+     - At -20 C every negative step takes 1.45 us or more, and the steps
+       to -0.55 and -9.9 uA take 3.65 and 2.09 us. Current out of IIN
+       reaches X only after the amplifier has moved GP, and its drive at
+       slow_cold grows only a few times once IIN leaves the level
+       shifters' range (``records/decision_time.rst``, attempt 5).
+   * - Wrong codes or signs after a reversal
+     - 7 (slow_cold), 3 (typical and fast_hot)
+     - Every wrong reading follows a reversal from a positive to a
+       negative level (section 6). There IIN falls below X and the pass
+       stack conducts backwards until GP has moved, which design log 60
+       found slow at slow_cold.
+   * - Threshold error with mismatch
+     - MISMATCH_TBD
+     - The nominal run at fast_hot already reads 5.67%, from the leakage
+       above.
+
+Over 20 samples of the absval bench at typical the sign asymmetry of this
+conveyor has a sigma of 1.25%, 0.61% and 0.44% at 0.5, 3 and 9 uA, and
+the offset of IIN a sigma of 3.56 mV (1.78 nA), several times the 0.7 nA
+of the error budget (``records/absolute_value.rst``,
+attempt 9, beside the first cut of the present fan-out).
 
 The planted faults on the fan-out (one finger short on output 3) and on
 the P copy (one of its four units left out) cannot show while their rows
@@ -632,8 +717,8 @@ already fail at fast_hot.
 The crossed corners were run with ``make crossings`` (absval and
 thresholds benches, schematic blocks with the core extracted). Four of the
 eight miss an absolute-value row, as the table below shows, and only ff at
-1.08 V and 85 C misses the threshold row. ss at 1.32 V and -20 C, sf, and
-tt with either set of passives meet every row, with 7.8 nA or less
+1.08 V and 85 C misses the threshold row. ss at 1.32 V and -20 C, sf,
+and tt with either set of passives meet every row, with 7.8 nA or less
 below 0.5 uA and 0.88% or less after trim.
 
 .. list-table::

@@ -325,7 +325,9 @@ its layout, unless a scratch deck is named.
      - stability bench, fan-out loop: worst 56.8, 53.0 and 56.4 degrees at
        typical, slow_cold and fast_hot (-0.5 uA), 64.6 degrees or more at
        zero and plus and minus 50 nA at fast_hot. Decision bench, the
-       0.55 uA steps: SEE_DEC055. Supply bench: SEE_SUPPLY.
+       0.55 uA steps: 0.90 and 1.37 us at typical, 1.27 and 3.65 us at
+       slow_cold (open, the conveyor's), 1.00 and 0.87 us at fast_hot.
+       Supply bench: 163.5 uA at 9 uA in.
    * - DR28
      - Full-scale reversal at slow_cold: IIN held below VSS for 5 us while
        GP slewed at 50 mV per us, and the code read 0, then 3, for about
@@ -338,4 +340,7 @@ its layout, unless a scratch deck is named.
        Open.
      - decision bench: reversals between plus and minus 3.3 and 9.9 uA,
        eight in one chain, code and SIGN read 2 us after each edge:
-       SEE_REV.
+       3, 7 and 3 wrong codes at typical, slow_cold and fast_hot (open).
+       Every reversal to a negative level reads one code low at typical
+       and fast_hot. At slow_cold each of them reads code 0, and three of
+       their four signs are still wrong.

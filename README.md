@@ -57,40 +57,51 @@ SIGNOFF OPEN on `signoff/cloq.toml` and SIGNOFF PASS on
 
 | Row | Limit | typical | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
-| Absolute-value error, 0.5 to 12 uA | 2% | 1.08% | 3.88% | 4.46% | open |
-| Absolute-value error below 0.5 uA | 10 nA | 4.6 nA | 5.4 nA | 43.2 nA | open |
-| Wrong signs from 50 nA up | 0 | 0 | 3 | 0 | open |
-| Smallest loop phase margin | 45 deg | -70.3 | -70.1 | -71.0 | open |
-| Threshold error after trim | 4% | 1.25% | 3.50% | 5.50% | open |
-| Threshold error after trim, 20 mismatch samples | 4% | 20% or more, 7 met | 20% or more, 3 met | 20% or more, none met | open |
-| Threshold error before trim, nominal run (printed) | none | 2.70% | 2.70% | 7.35% | stretch |
-| Decision time, step to 1.1 x each threshold | 2 us | 1.71 us | 4 us or more | 1.67 us | open |
+| Absolute-value error, 0.5 to 12 uA | 2% | 0.59% | 0.09% | 6.78% | open |
+| Absolute-value error below 0.5 uA | 10 nA | 7.5 nA | 2.4 nA | 41.4 nA | open |
+| Wrong signs from 50 nA up | 0 | 0 | 6 | 0 | open |
+| Smallest loop phase margin | 45 deg | 51.1 | 53.0 | 47.4 | met |
+| Threshold error after trim | 4% | 0.85% | 0.42% | 5.67% | open |
+| Threshold error after trim, 20 mismatch samples | 4% | MM_T | MM_S | MM_F | open |
+| Threshold error before trim, nominal run (printed) | none | 2.32% | 2.85% | 7.06% | stretch |
+| Decision time, step to 1.1 x each threshold | 2 us | 1.37 us | 3.65 us | 1.30 us | open |
+| Wrong codes or signs 2 us after a reversal (project row) | 0 | 3 | 7 | 3 | open |
 | Wrong codes on a ramp of both signs, typical | 0 | 0 | | | met |
 | Wrong codes on a ramp of both signs, every corner | 0 | 0 | 0 | 0 | met |
-| Supply current, 9 uA in | 300 uA | 166.2 uA | | | met |
+| Supply current, 9 uA in | 300 uA | 163.5 uA | | | met |
 | Drawn core alone, decision time (cloq_core) | 2 us | 1.12 us | 1.53 us | 0.97 us | met |
-| Model transitions against the transistors | 2% | 0.57% | | | met |
+| Model transitions against the transistors | 2% | 0.90% | | | met |
 | Trim logic bench, failed checks | 0 | 0 of 2,254 | | | met |
 | Trim logic reset test, unknown outputs | 0 | 0 | | | met |
 | Trim logic flow, routing violations | 0 | 0 | | | met |
 | Trim logic flow, setup and hold slack, slow corner | 0 ns | 67.45 and 0.273 ns | | | met |
 | Trim logic flow, setup and hold slack, fast corner | 0 ns | 68.94 and 0.116 ns | | | met |
 
-The loop margin fails only on the fold mirror's loop at +12 uA; every other
-loop holds 48.3 degrees or more (conveyor 48.3, fan-out 50.3, each the
-worst over the corners). The trim search by `cloq_trim` in d_cosim finds
-code 18 with HALF clear at every corner, and the ramp reads every code
-right at every corner. The thresholds bench reads a trip to 0.25% within 2%
-of its nominal, to 0.5% from 2 to 7% and to 1.25% beyond. The core is
-148,406 um2, with zero DRC errors and an LVS match, and the planted layout
-fault fails LVS. The conveyor limits every open row: its output units leave
-a sign asymmetry of about 13% sigma, its N units leak at 85 C, and its
-small-signal drive is slow at -20 C. The records under `records/` keep
-every attempt with its figure and the reason it missed, and
-`records/crossed_corners.rst` the crossed corners.
+Every loop holds 47.4 degrees or more: the conveyor 51.1, 54.5 and 47.4
+degrees at its worst point, and the fan-out 56.8, 53.0 and 56.4, at
+typical, slow_cold and fast_hot. The trim search finds code 17 with HALF
+set at typical and fast_hot and code 18 with HALF set at slow_cold (the
+same code on both signs), and `cloq_trim` in d_cosim finds the same codes.
+The thresholds bench reads each trip with its summing node held at its
+comparator's own switching level, where the holder's current passes zero.
+The core is 148,406 um2, with zero DRC errors and an LVS match, and the
+planted layout fault fails LVS.
+
+Every open row belongs to the conveyor. At fast_hot its P output and P
+copy conduct at zero gate drive, and the source-rail servo that should
+hold them off is not built, so 41 nA reaches X at zero input and the sign
+asymmetry at 0.5 uA is 4.8%. At slow_cold the amplifier's drive grows only
+a few times once IIN leaves the level shifters' range, so SIGN, the
+negative steps and the reversals to a negative level are slow. The
+sign asymmetry between the two outputs, about 13% sigma in the second
+revision, is now 1.25% at 0.5 uA and 0.61% at 3 uA over 20 samples
+(absval bench at typical beside the fan-out's first cut,
+records/absolute_value.rst, attempt 9). The
+records under `records/` keep every attempt with its figure and the reason
+it missed, and `records/crossed_corners.rst` the crossed corners.
 
 The real-number model, with parameters from the model bench's block runs
-at typical, places every code transition within 0.57% of the transistors'.
+at typical, places every code transition within 0.90% of the transistors'.
 Outside CI it runs the records of `records/model_transfer.rst`,
 `records/model_mismatch.rst` (68 of 200 mismatch samples within 4% after
 trim) and `records/model_fanout_finger.rst`, where the planted fan-out
