@@ -172,18 +172,12 @@ proc finger {clean fault} {
   append text [format "\nRatio 3 reads %.5f on the design and %.5f with the fault. The model agrees\nwith the transistors within %.2f%% on the design and %.2f%% with the fault.\n" \
     [dict get $before ratio3] [dict get $after ratio3] [dict get $before transition_error_pct] [dict get $after transition_error_pct]]
 
-  # The sweep reads a trip between two of its points, so a trip in the
-  # window's coarse outer steps is known only to lie between them. The
-  # points are those of the thresholds sweep's positive windows.
+  # moves of the faulted trip
+  set design [dict get $before trip_pos3_ua]
   set trip [dict get $after trip_pos3_ua]
-  set points [lmap current [lindex [sweep::window_currents $measure::thresholds_ua] 0] {expr {$current * 1e6}}]
-  foreach low [lrange $points 0 end-1] high [lrange $points 1 end] {
-    if {$trip > $low && $trip < $high} {
-      set model [dict get $after model_trip_pos3_ua]
-      append text [format "The faulted transistor trip lies between the sweep's points at %.4f and\n%.4f uA and is printed midway, and the model's %.4f uA falls %s.\n" \
-        $low $high $model [expr {$model > $low && $model < $high ? "within them" : "outside them"}]]
-    }
-  }
+  set model [dict get $after model_trip_pos3_ua]
+  append text [format "The fault moves the transistors' positive trip 3 by %+.1f%%, and the model's\nfaulted transition lies %+.2f%% from the transistors' faulted trip.\n" \
+    [expr {100.0 * ($trip / $design - 1)}] [expr {100.0 * ($model / $trip - 1)}]]
   spice::spit [file join $root records model_fanout_finger.rst] $text
 }
 

@@ -195,8 +195,9 @@ typical figure and its worst figure with the corner where it occurs.
      - not met
    * - Threshold error after trim, 20 mismatch samples
      - 4%
-     - MISMATCH_TBD of 20 met
-     - MISMATCH_TBD
+     - 20 of 20 met, worst 2.50%
+     - 4 of 20 met (fast_hot), worst 8.15%; 20 of 20 (slow_cold), worst
+       3.01%
      - thresholds bench, extracted core
      - not met
    * - Threshold error before trim, code 16, nominal run
@@ -219,16 +220,16 @@ typical figure and its worst figure with the corner where it occurs.
      - not met
    * - Wrong codes on a ramp of both signs, trim set, typical
      - 0
-     - SYSTEM_TBD
+     - 0
      - typical only
      - system bench, extracted core
-     - SYSTEM_TBD
+     - met
    * - Wrong codes on a ramp of both signs, trim set, every corner
      - 0
-     - SYSTEM_TBD
-     - SYSTEM_TBD
+     - 0
+     - 0 (every corner)
      - system bench, extracted core
-     - SYSTEM_TBD
+     - met
    * - Supply current, 9 uA in
      - 300 uA
      - 163.5 uA
@@ -253,10 +254,12 @@ switching level, so no comparator flips during the sweep, and reads each
 trip where the current into the holder passes zero. A mismatch sample
 whose trip lies beyond the bench's 20% window is counted at the window's
 edge, so "20% or more" is a bound. The worst threshold error before trim
-over the mismatch samples is MISMATCH_TBD. The two searches find code 17
+over the mismatch samples is 11.43% (fast_hot). The two searches find code 17
 on both signs at typical and fast_hot and code 18 on both signs at
 slow_cold, so the code held is TRIM 17 with HALF set, or TRIM 18 with HALF
-set at slow_cold.
+set at slow_cold. The system bench's search by ``cloq_trim`` in d_cosim
+finds TRIM 17 with HALF set at every corner, one code lower than the DC
+search at slow_cold, and its ramp reads every code right.
 
 The absval bench reads the current into X, the fan-out input, with the
 fan-out outputs held at VDD/2. For the nominal run it prints the sign
@@ -567,10 +570,11 @@ characteristic, ``make model-mismatch`` measures the block parameters of
 200 mismatch samples at typical and runs each through the model, searches
 included (``records/model_mismatch.rst``), and ``make model-finger`` runs
 the model bench on a copy with the planted fan-out fault
-(``records/model_fanout_finger.rst``). The committed records were made on
-the previous conveyor and fan-out and have not been remade on this
-revision, so their figures are not quoted here. ``make records`` remakes
-all three.
+(``records/model_fanout_finger.rst``). On this revision all 200 samples
+hold every threshold within 4% after trim in the model, worst 3.65% and
+1.77% on average, and the planted fan-out fault moves the transistors'
+positive trip 3 by 7.4%, which the model's transition follows within
+0.01%.
 
 9 Trim logic
 ============
@@ -700,7 +704,7 @@ leaves the code low 2 us after the edge.
        stack conducts backwards until GP has moved, which design log 60
        found slow at slow_cold.
    * - Threshold error with mismatch
-     - MISMATCH_TBD
+     - 4 of 20 samples met at fast_hot, worst 8.15%
      - The nominal run at fast_hot already reads 5.67%, from the leakage
        above.
 

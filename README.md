@@ -62,7 +62,7 @@ SIGNOFF OPEN on `signoff/cloq.toml` and SIGNOFF PASS on
 | Wrong signs from 50 nA up | 0 | 0 | 6 | 0 | open |
 | Smallest loop phase margin | 45 deg | 51.1 | 53.0 | 47.4 | met |
 | Threshold error after trim | 4% | 0.85% | 0.42% | 5.67% | open |
-| Threshold error after trim, 20 mismatch samples | 4% | MM_T | MM_S | MM_F | open |
+| Threshold error after trim, 20 mismatch samples | 4% | 2.50%, 20 met | 3.01%, 20 met | 8.15%, 4 met | open |
 | Threshold error before trim, nominal run (printed) | none | 2.32% | 2.85% | 7.06% | stretch |
 | Decision time, step to 1.1 x each threshold | 2 us | 1.37 us | 3.65 us | 1.30 us | open |
 | Wrong codes or signs 2 us after a reversal (project row) | 0 | 3 | 7 | 3 | open |
@@ -81,7 +81,10 @@ Every loop holds 47.4 degrees or more: the conveyor 51.1, 54.5 and 47.4
 degrees at its worst point, and the fan-out 56.8, 53.0 and 56.4, at
 typical, slow_cold and fast_hot. The trim search finds code 17 with HALF
 set at typical and fast_hot and code 18 with HALF set at slow_cold (the
-same code on both signs), and `cloq_trim` in d_cosim finds the same codes.
+same code on both signs). `cloq_trim` in d_cosim (system bench, run A)
+finds TRIM 17 with HALF set at every corner, so at slow_cold its two
+searches end one code lower than the DC search of the other benches, and
+the ramp still reads every code right.
 The thresholds bench reads each trip with its summing node held at its
 comparator's own switching level, where the holder's current passes zero.
 The core is 148,406 um2, with zero DRC errors and an LVS match, and the
@@ -103,10 +106,10 @@ it missed, and `records/crossed_corners.rst` the crossed corners.
 The real-number model, with parameters from the model bench's block runs
 at typical, places every code transition within 0.90% of the transistors'.
 Outside CI it runs the records of `records/model_transfer.rst`,
-`records/model_mismatch.rst` (68 of 200 mismatch samples within 4% after
-trim) and `records/model_fanout_finger.rst`, where the planted fan-out
-fault moves the model's 1.75 uA transition by 14.2% and the transistors'
-by 13.4 to 15.9%. The logic bench runs both searches of `cloq_trim`
+`records/model_mismatch.rst` (all 200 mismatch samples within 4%
+after trim) and `records/model_fanout_finger.rst`, where the planted
+fan-out fault moves the transistors' 1.75 uA trip by 7.4% and the model's
+transition with it, within 0.01%. The logic bench runs both searches of `cloq_trim`
 around the model over ladder errors of -14 to +14% on both sides of every
 code boundary, with 2,254 checks and no failure, and its reset test finds
 no unknown output at 569 checkpoints. The planted inversion of the
