@@ -17,10 +17,10 @@ module cloq_model (
   // Every value comes from the file named by +cloq_params, which the model
   // bench writes from its block simulations; the model has no value of its own.
 
-  real gain_pos;             // conveyor, IABS / IIN for current into IIN
-  real gain_neg;             // conveyor, IABS / -IIN for current out of IIN
-  real zero_current;         // conveyor, IABS at zero input, A
-  real ratio [1:7];          // fan-out, output k / IABS
+  real gain_pos;             // conveyor, X / IIN for current into IIN
+  real gain_neg;             // conveyor, X / -IIN for current out of IIN
+  real zero_current;         // conveyor, X at zero input, A
+  real ratio [1:7];          // fan-out, output k / X
   real branch [1:7];         // ladder, branch k at TRIM 16 with HALF clear, A
   real dac_gain;             // ladder, slope against the DAC law
   real dac_offset;           // ladder, share of branch(16) left at a law of zero

@@ -99,9 +99,15 @@ negative steps and the reversals to a negative level are slow. The
 sign asymmetry between the two outputs, about 13% sigma in the second
 revision, is now 1.25% at 0.5 uA and 0.61% at 3 uA over 20 samples
 (absval bench at typical beside the fan-out's first cut,
-records/absolute_value.rst, attempt 9). The
-records under `records/` keep every attempt with its figure and the reason
-it missed, and `records/crossed_corners.rst` the crossed corners.
+records/absolute_value.rst, attempt 9). Over the 20 mismatch samples
+every threshold now holds 4% after trim at typical and slow_cold, the
+worst sample at 2.50% and 3.01%, and 4 samples meet it at fast_hot. Both
+circuit faults, the fan-out's output 3 one finger short and the P copy
+one unit short, move their rows at typical (7.4% on threshold 3, and
+24.9% on a scratch copy), but their rows already fail at fast_hot, so
+they stand in `signoff/pending`. The records under `records/` keep every
+attempt with its figure and the reason it missed, and
+`records/crossed_corners.rst` the crossed corners.
 
 The real-number model, with parameters from the model bench's block runs
 at typical, places every code transition within 0.90% of the transistors'.
@@ -186,22 +192,20 @@ The plots need gnuplot (Debian's gnuplot-nox), which CI does not use.
 
 ## 5 CI time
 
-The last full run of `.ci/run` (a clean clone of commit 3b49e73 beside
-shared/, with an empty HOME, on 8 cores and with nothing else running)
-ended with 12 passed, 0 failed, SIGNOFF OPEN on `signoff/cloq.toml` and
-SIGNOFF PASS on `signoff/cloq_core.toml`. It took 180 CPU minutes (user
-plus system of `.ci/run`, which is `make test` and the package install)
-and 31 minutes. On the same machine the supply bench alone takes 222 s at
-typical. That is over the 150 CPU minutes of architecture section 4.5, so
-`ci_cpu_budget` stands in `signoff/pending`, and `records/ci_time.rst`
-keeps the four attempts at it and the lead for the next revision. Three
-earlier runs of nearly the same benches took 175, 198 and 182 CPU minutes,
-the second with other simulations beside it, so runs on this machine
-spread by about a tenth. The run before it, on commit 9f53961, printed
-every figure and every mismatch sample's output as this one did. By the
-times of the run folders, the 63 runs of the thresholds bench (three
-corners and 60 mismatch samples) took about 81 minutes, the decision bench
-about 16 at each corner, the system bench about 10, the stability bench
-about 3, the supply bench 4, the flow 1.9 and the model bench 1.1. The
-transients spend their time on the comparator flips, about 90 time points
-each on the extracted core, and on the power-up, about 1,800.
+The last full run of `.ci/run` (a clean clone of commit a8d0e47 beside
+shared/, with an empty HOME, on 8 cores) ended with 15 passed, 0 failed,
+SIGNOFF OPEN on `signoff/cloq.toml` and SIGNOFF PASS on
+`signoff/cloq_core.toml`. Every figure in section 1 is from that run. It
+took 182 CPU minutes (user plus system of `.ci/run`, which is `make test`
+and the package install) and 40 minutes, with a 200-sample model record
+running beside it for about ten of them. On the same machine the supply
+bench alone takes 296 s at typical, against 222 s for the second
+revision's circuit. That is over the 100 CPU
+minutes of architecture section 4.5, so `ci_cpu_budget` stands in
+`signoff/pending`, and `records/ci_time.rst` keeps the seven attempts at
+it. By single runs at each corner beside other simulations, the decision
+bench takes about 24 CPU minutes at each corner, the system bench about
+10, one thresholds run about 40 s (63 runs in all) and the stability bench
+about 3. The transients spend their time on the comparator flips, some 110
+time points each on the extracted core, and the thresholds runs on their
+two cold operating points, which need gmin stepping.
