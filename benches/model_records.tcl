@@ -5,7 +5,7 @@
 # tclsh benches/model_records.tcl mismatch RUNS   (folder of model_blocks samples)
 # tclsh benches/model_records.tcl finger CLEAN FAULT  (two model bench runs)
 set here [file dirname [info script]]
-foreach library {measure spice sweep trim records} {
+foreach library {measure spice trim records} {
   source [file join $here lib $library.tcl]
 }
 set root $spice::root
