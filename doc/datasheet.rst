@@ -64,7 +64,8 @@ The macro has the pins below.
    * - IIN
      - in, current
      - Signed input, positive into the pin, plus or minus 12 uA, held at
-       VREF
+       VREF. The figures of section 5 hold for a source of 2 MOhm and
+       200 fF.
    * - VREF
      - in, voltage
      - Input node potential, 0.6 V, gate load only
@@ -104,9 +105,12 @@ The code counts the thresholds that the input magnitude exceeds, so CODE
 reads 0 below 0.5 uA and 7 above 9.0 uA on either sign. SIGN is 1 for
 current into IIN and is specified from 50 nA. Both outputs are
 continuous-time and settle within the decision time of section 6 after a
-step of the input. The benches ramp the supply over 2 us and apply their
-first input 10 us later. At slow_cold SIGN settles only 2.9 to 4.0 us
-after a step to plus or minus 50 nA (section 11).
+step from zero to 1.1 times a threshold. At fast_hot, a positive input
+that falls from above threshold 1 to just below its 8% band is read one
+code high for longer than the decision time. The benches ramp the supply
+over 2 us and apply their first input 10 us later. At slow_cold SIGN
+settles only 2.9 to 4.0 us after a step to plus or minus 50 nA
+(section 11).
 
 The ladder current is set by the trim DAC,
 
@@ -148,7 +152,9 @@ schematics with junction areas and estimated wire loads, and the core
 (ladder and comparators) from its extracted layout. The corners are
 typical (tt, 1.20 V, 27 C), slow_cold (ss, 1.08 V, -20 C, worst-case
 passives) and fast_hot (ff, 1.32 V, 85 C, best-case passives), and the
-mismatch run holds 20 fixed seeds at each corner.
+mismatch run holds 20 fixed seeds at each corner. IIN is driven by an
+ideal current in parallel with 2 MOhm and 200 fF, returned to VREF, and
+IMASTER by 2 uA in parallel with 10 MOhm.
 
 The table below gives every row of the specification with its limit, its
 typical figure and its worst figure with the corner where it occurs.
@@ -218,13 +224,15 @@ typical figure and its worst figure with the corner where it occurs.
      - 7 (slow_cold), 3 (fast_hot)
      - decision bench, extracted core
      - not met
-   * - Wrong codes on a ramp of both signs, trim set, typical
+   * - Wrong codes on a ramp whose magnitude rises from 40 nA to
+       12.5 uA at 3% per us on each sign, trim set, typical
      - 0
      - 0
      - typical only
      - system bench, extracted core
      - met
-   * - Wrong codes on a ramp of both signs, trim set, every corner
+   * - Wrong codes on a ramp whose magnitude rises from 40 nA to
+       12.5 uA at 3% per us on each sign, trim set, every corner
      - 0
      - 0
      - 0 (every corner)
@@ -248,6 +256,10 @@ typical figure and its worst figure with the corner where it occurs.
      - 1.53 us (slow_cold), 0.97 us (fast_hot)
      - core bench (``cloq_core.toml``), extracted core
      - met
+
+The loop margin holds for that source of 2 MOhm and 200 fF. A source of
+higher resistance or capacitance can leave the conveyor's loop below
+45 degrees.
 
 The thresholds bench holds every summing node at its own comparator's
 switching level, so no comparator flips during the sweep, and reads each

@@ -7,7 +7,7 @@ the specification and the plan, and each failing case they could show was
 fixed in the plan. A second reading later added three cases (R1 to R3), a
 review of the first cut added DR9 to DR22, and a review of the plan's third
 revision, the pass-stack conveyor and the regulated fan-out input, added
-DR23 to DR28. The table below keeps every case with its fix and the test or
+DR23 to DR29. The table below keeps every case with its fix and the test or
 run that covers it. Results of DR1 to R3 are from the first cut's run on
 the schematic, and results of DR9 to DR22 from the full ``signoff run`` of
 the second revision (records/ci_time.rst, attempt 3). Results of DR23 to
@@ -344,3 +344,10 @@ its layout, unless a scratch deck is named.
        Every reversal to a negative level reads one code low at typical
        and fast_hot. At slow_cold each of them reads code 0, and three of
        their four signs are still wrong.
+   * - DR29
+     - A source above 2 MOhm and 200 fF can drop the conveyor's loop
+       below 45 degrees. At fast_hot a fall just below threshold 1's band
+       reads one code high.
+     - medium
+     - Datasheet states the source, ramp and step.
+     - Documents only.

@@ -66,8 +66,8 @@ SIGNOFF OPEN on `signoff/cloq.toml` and SIGNOFF PASS on
 | Threshold error before trim, nominal run (printed) | none | 2.32% | 2.85% | 7.06% | stretch |
 | Decision time, step to 1.1 x each threshold | 2 us | 1.37 us | 3.65 us | 1.30 us | open |
 | Wrong codes or signs 2 us after a reversal (project row) | 0 | 3 | 7 | 3 | open |
-| Wrong codes on a ramp of both signs, typical | 0 | 0 | | | met |
-| Wrong codes on a ramp of both signs, every corner | 0 | 0 | 0 | 0 | met |
+| Wrong codes on a ramp rising from 40 nA to 12.5 uA at 3% per us on each sign, typical | 0 | 0 | | | met |
+| Wrong codes on a ramp rising from 40 nA to 12.5 uA at 3% per us on each sign, every corner | 0 | 0 | 0 | 0 | met |
 | Supply current, 9 uA in | 300 uA | 163.5 uA | | | met |
 | Drawn core alone, decision time (cloq_core) | 2 us | 1.12 us | 1.53 us | 0.97 us | met |
 | Model transitions against the transistors | 2% | 0.90% | | | met |
@@ -77,11 +77,12 @@ SIGNOFF OPEN on `signoff/cloq.toml` and SIGNOFF PASS on
 | Trim logic flow, setup and hold slack, slow corner | 0 ns | 67.45 and 0.273 ns | | | met |
 | Trim logic flow, setup and hold slack, fast corner | 0 ns | 68.94 and 0.116 ns | | | met |
 
-Every loop holds 47.4 degrees or more: the conveyor 51.1, 54.5 and 47.4
-degrees at its worst point, and the fan-out 56.8, 53.0 and 56.4, at
-typical, slow_cold and fast_hot. The trim search finds code 17 with HALF
-set at typical and fast_hot and code 18 with HALF set at slow_cold (the
-same code on both signs). `cloq_trim` in d_cosim (system bench, run A)
+With the benches' input source, 2 MOhm and 200 fF, every loop holds 47.4
+degrees or more: the conveyor 51.1, 54.5 and 47.4 degrees at its worst
+point, and the fan-out 56.8, 53.0 and 56.4, at typical, slow_cold and
+fast_hot. The trim search finds code 17 with HALF set at typical and
+fast_hot and code 18 with HALF set at slow_cold (the same code on both
+signs). `cloq_trim` in d_cosim (system bench, run A)
 finds TRIM 17 with HALF set at every corner, so at slow_cold its two
 searches end one code lower than the DC search of the other benches, and
 the ramp still reads every code right.
