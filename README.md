@@ -193,20 +193,21 @@ The plots need gnuplot (Debian's gnuplot-nox), which CI does not use.
 
 ## 5 CI time
 
-The last full run of `.ci/run` (a clean clone of commit a8d0e47 beside
-shared/, with an empty HOME, on 8 cores) ended with 15 passed, 0 failed,
-SIGNOFF OPEN on `signoff/cloq.toml` and SIGNOFF PASS on
-`signoff/cloq_core.toml`. Every figure in section 1 is from that run. It
-took 182 CPU minutes (user plus system of `.ci/run`, which is `make test`
-and the package install) and 40 minutes, with a 200-sample model record
-running beside it for about ten of them. On the same machine the supply
-bench alone takes 296 s at typical, against 222 s for the second
-revision's circuit. That is over the 100 CPU
-minutes of architecture section 4.5, so `ci_cpu_budget` stands in
-`signoff/pending`, and `records/ci_time.rst` keeps the seven attempts at
-it. By single runs at each corner beside other simulations, the decision
-bench takes about 24 CPU minutes at each corner, the system bench about
-10, one thresholds run about 40 s (63 runs in all) and the stability bench
-about 3. The transients spend their time on the comparator flips, some 110
-time points each on the extracted core, and the thresholds runs on their
-two cold operating points, which need gmin stepping.
+The last full run of `.ci/run` (a clean clone of commit 14d012a beside
+shared/, with an empty HOME, on 8 cores with nothing else running) ended
+with 15 passed, 0 failed, SIGNOFF OPEN on `signoff/cloq.toml` and SIGNOFF
+PASS on `signoff/cloq_core.toml`. Every figure in section 1 is from that
+run. It took 92.5 CPU minutes (user plus system of `.ci/run`, which is
+`make test` and the package install) and 19 minutes. On the same machine
+the supply bench alone takes 178 s at typical, so the run is within the
+100 CPU minutes of architecture section 4.5 there. The run before it, of
+the same circuit and benches, took 182 CPU minutes on a machine where the
+supply bench took 296 s, with a 200-sample model record beside it for
+about ten minutes, so a machine as slow as that one would exceed the
+budget. `records/ci_time.rst` keeps the seven attempts at shortening CI
+and both runs. By the times of its run folders, the decision bench took
+about 13 minutes at each corner, the system bench 5 to 6, the 63
+thresholds runs about 20 in all, and the stability bench 2 to 3. The
+transients spend their time on the comparator flips, some 110 time points
+each on the extracted core, and the thresholds runs on their two cold
+operating points, which need gmin stepping.
